@@ -1,0 +1,58 @@
+"""Command line: python -m hatch_sizer build [CELL ...]."""
+
+from __future__ import annotations
+
+import argparse
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from hatch_sizer import build, template
+from hatch_sizer.layout import lef, tcl
+
+DRAWN = ["tap_1", "inv_1"]
+
+
+def views(root: Path, build_dir: Path, cells: list[str]) -> None:
+    """Copy the freshly built Tcl, CDL and LEF over the committed views."""
+    for name in cells:
+        shutil.copyfile(build_dir / "tcl" / f"{name}.tcl", root / "cells" / name / f"{name}.tcl")
+        shutil.copyfile(build_dir / "cdl" / f"{name}.cdl", root / "cells" / name / f"{name}.cdl")
+        shutil.copyfile(build_dir / "lef" / f"{name}.lef", root / "lef" / f"{name}.lef")
+    shutil.copyfile(build_dir / "lef" / "hatch_site.lef", root / "lef" / "hatch_site.lef")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="hatch_sizer")
+    sub = parser.add_subparsers(dest="command", required=True)
+    make = sub.add_parser("build", help="build the views of drawn cells under build/")
+    make.add_argument("cells", nargs="*", default=DRAWN)
+    make.add_argument("--root", type=Path, default=build.ROOT)
+    make.add_argument("--views", action="store_true", help="also copy the built Tcl, CDL and LEF over the committed ones")
+    args = parser.parse_args(argv)
+
+    build_dir = args.root / "build"
+    tcl.write_atomic(build_dir / "lef" / "hatch_site.lef", lef.site_lef())
+    failed = 0
+    for index, name in enumerate(args.cells, start=1):
+        start = time.monotonic()
+        try:
+            result = build.build_cell(build.Cell(name, args.root), build_dir)
+        except Exception as exc:  # every failure is reported and counted
+            failed += 1
+            print(f"[{index}/{len(args.cells)}] {name}: FAILED\n{exc}", file=sys.stderr)
+            continue
+        sites = round(result["width_um"] / template.SITE_WIDTH)
+        print(f"[{index}/{len(args.cells)}] {name}: {sites} sites, {result['width_um']:.2f} um, "
+              f"{time.monotonic() - start:.1f} s")
+    if failed:
+        print(f"{failed} of {len(args.cells)} cells failed", file=sys.stderr)
+        return 1
+    if args.views:
+        views(args.root, build_dir, args.cells)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+"""Build every view of a cell from its sources: CDL, Magic Tcl, GDS and LEF."""
+
+from __future__ import annotations
+
+import importlib.util
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from hatch_sizer import netlist
+from hatch_sizer.layout import band, draw, lef, magic, tcl
+from hatch_sizer.layout.plan import Plan, PlanError
+
+ROOT = Path(__file__).resolve().parent.parent
+WELLTAPS = {"tap_1"}
+
+
+class BuildError(RuntimeError):
+    """A cell whose views could not be built."""
+
+
+@dataclass
+class Cell:
+    name: str
+    root: Path = ROOT
+
+    @property
+    def folder(self) -> Path:
+        return self.root / "cells" / self.name
+
+    def sizes(self, path: Path | None = None) -> dict:
+        path = path or self.folder / "sizes.toml"
+        if not path.is_file():
+            raise BuildError(f"{self.name}: no size vector at {path}")
+        try:
+            return tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as exc:
+            raise BuildError(f"{path}: {exc}") from exc
+
+    def plan(self, sizes: dict) -> Plan:
+        source = self.folder / "layout.py"
+        if not source.is_file():
+            raise BuildError(f"{self.name}: no layout plan at {source}")
+        spec = importlib.util.spec_from_file_location(f"hatch_cells.{self.name}", source)
+        module = importlib.util.module_from_spec(spec)
+        try:
+            spec.loader.exec_module(module)
+            plan = module.plan(sizes)
+        except PlanError:
+            raise
+        except Exception as exc:
+            raise BuildError(f"{source}: {type(exc).__name__}: {exc}") from exc
+        if not isinstance(plan, Plan) or plan.name != self.name:
+            raise BuildError(f"{source}: plan() must return the Plan of {self.name}")
+        return plan
+
+
+def build_cell(cell: Cell, build: Path) -> dict:
+    """Render the CDL and the Tcl, run Magic, add the band and write the LEF under build/."""
+    sizes = cell.sizes()
+    source = f"cells/{cell.name}/layout.py and cells/{cell.name}/sizes.toml"
+
+    cdl = netlist.render_cdl(cell.folder / f"{cell.name}.cdl.j2", sizes,
+                             f"cells/{cell.name}/{cell.name}.cdl.j2 and cells/{cell.name}/sizes.toml")
+    tcl.write_atomic(build / "cdl" / f"{cell.name}.cdl", cdl)
+
+    plan = cell.plan(sizes)
+    drawing = draw.draw(plan)
+    script = build / "tcl" / f"{cell.name}.tcl"
+    tcl.write_atomic(script, tcl.render(drawing, source))
+
+    gds = build / "gds" / f"{cell.name}.gds"
+    magic.run_script(script, gds)
+    band.add_band(gds, cell.name, drawing.width, ties=plan.ties)
+
+    directions = {pin.net: pin.direction for pin in plan.pins}
+    text = lef.cell_lef(gds, cell.name, drawing.width, directions, welltap=cell.name in WELLTAPS)
+    tcl.write_atomic(build / "lef" / f"{cell.name}.lef", text)
+    return {"cell": cell.name, "width_um": drawing.width, "gds": str(gds)}

@@ -1,0 +1,226 @@
+"""Turn a placed plan into Magic boxes and port labels."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from hatch_sizer import template as T
+from hatch_sizer.template import RULES as R, snap
+from hatch_sizer.layout.plan import Box, Break, Contact, Gate, Label, Plan, PlanError, RAILS, box
+
+PIN_PAD = (0.29, 0.21)
+CHANNEL_CENTRE = snap((T.GATE_CHANNEL[0] + T.GATE_CHANNEL[1]) / 2)
+BAND = {"n": T.NMOS_BAND, "p": T.PMOS_BAND}
+MAX_FINGER = {"n": T.NMOS_MAX_FINGER, "p": T.PMOS_MAX_FINGER}
+DIFF = {"n": "ndiff", "p": "pdiff"}
+FET = {"n": "nfet", "p": "pfet"}
+CUT = {"n": "ndc", "p": "pdc"}
+SHORTEST_CONTACTED = snap(R.cnt_size + 2 * R.cnt_activ_enc)
+
+
+@dataclass
+class Drawing:
+    name: str
+    width: float
+    boxes: list[Box]
+    labels: list[Label]
+
+
+@dataclass
+class Run:
+    row: str
+    columns: list
+    width: float
+
+    @property
+    def x0(self) -> float:
+        first = self.columns[0]
+        return snap(first.x - (R.cnt_activ_enc if isinstance(first, Contact) else R.act_extension))
+
+    @property
+    def x1(self) -> float:
+        last = self.columns[-1]
+        right = last.x + (R.cnt_size if isinstance(last, Contact) else last.length)
+        return snap(right + (R.cnt_activ_enc if isinstance(last, Contact) else R.act_extension))
+
+    @property
+    def y(self) -> tuple[float, float]:
+        low, high = BAND[self.row]
+        if self.row == "n":
+            return low, snap(low + self.width)
+        return snap(high - self.width), high
+
+
+def present(column, row: str) -> bool:
+    if isinstance(column, Contact):
+        return row in column.rows
+    if isinstance(column, Gate):
+        return row in column.rows
+    return False
+
+
+def runs(plan: Plan, row: str) -> list[Run]:
+    groups: list[list] = []
+    current: list = []
+    for column in plan.columns:
+        if present(column, row):
+            current.append(column)
+        elif current:
+            groups.append(current)
+            current = []
+    if current:
+        groups.append(current)
+
+    result = []
+    for group in groups:
+        widths = {g.rows[row] for g in group if isinstance(g, Gate)}
+        if not widths:
+            raise PlanError(f"{plan.name}: a {row}-row diffusion has no gate")
+        if len(widths) > 1:
+            raise PlanError(f"{plan.name}: gates of one {row}-row diffusion differ in width {sorted(widths)}")
+        width = widths.pop()
+        low, high = BAND[row]
+        if width > MAX_FINGER[row] + 1e-9:
+            raise PlanError(f"{plan.name}: {row}-row finger of {width} um is wider than the band ({MAX_FINGER[row]} um)")
+        if width < R.act_width - 1e-9:
+            raise PlanError(f"{plan.name}: {row}-row finger of {width} um is under Act.a ({R.act_width} um)")
+        if any(isinstance(c, Contact) for c in group) and width < SHORTEST_CONTACTED - 1e-9:
+            raise PlanError(f"{plan.name}: {row}-row finger of {width} um can't hold a contact ({SHORTEST_CONTACTED} um)")
+        result.append(Run(row, group, width))
+
+    for left, right in zip(result, result[1:]):
+        if right.x0 - left.x1 < R.act_space - 1e-9:
+            raise PlanError(f"{plan.name}: {row}-row diffusions {left.x1} and {right.x0} are closer than Act.b")
+    return result
+
+
+def cuts_across(y0: float, y1: float) -> list[float]:
+    """Lower edges of the cuts that fit between y0 and y1 with Cnt.c on both ends, centred."""
+    span = y1 - y0 - 2 * R.cnt_activ_enc
+    count = int((span + R.cnt_space + 1e-9) // (R.cnt_size + R.cnt_space))
+    if count < 1:
+        return []
+    used = count * R.cnt_size + (count - 1) * R.cnt_space
+    start = y0 + R.cnt_activ_enc + (span - used) / 2
+    return [snap(start + i * (R.cnt_size + R.cnt_space)) for i in range(count)]
+
+
+def draw(plan: Plan) -> Drawing:
+    width = plan.width()
+    boxes: list[Box] = []
+    labels: list[Label] = []
+
+    boxes.append(box("nwell", -T.NWELL_SIDE_OVERHANG, T.NWELL_Y[0], width + T.NWELL_SIDE_OVERHANG, T.NWELL_Y[1]))
+    boxes.append(box("metal1", 0, T.VSS_RAIL[0], width, T.VSS_RAIL[1]))
+    boxes.append(box("metal1", 0, T.VDD_RAIL[0], width, T.VDD_RAIL[1]))
+
+    if plan.ties:
+        boxes += tie_boxes()
+
+    all_runs = {row: runs(plan, row) for row in ("n", "p")}
+    for row, row_runs in all_runs.items():
+        for run in row_runs:
+            y0, y1 = run.y
+            boxes.append(box(DIFF[row], run.x0, y0, run.x1, y1))
+            for column in run.columns:
+                if isinstance(column, Contact):
+                    boxes += contact_boxes(column, row, y0, y1)
+
+    for column in plan.columns:
+        if isinstance(column, Gate):
+            boxes += gate_boxes(plan, column, all_runs)
+
+    for wire in plan.wires:
+        boxes += wire_boxes(wire)
+
+    port = 1
+    for pin in plan.pins:
+        x, y = T.m2_track(pin.m2), T.m1_track(pin.m1)
+        if pin.m1 in T.RAIL_TRACKS:
+            raise PlanError(f"{plan.name}: pin {pin.net} sits on rail track {pin.m1}")
+        if not 0 < x < width:
+            raise PlanError(f"{plan.name}: pin {pin.net} on Metal2 track {pin.m2} lies outside the cell")
+        pad = box("metal1", x - PIN_PAD[0] / 2, y - PIN_PAD[1] / 2, x + PIN_PAD[0] / 2, y + PIN_PAD[1] / 2)
+        boxes.append(pad)
+        labels.append(Label(pin.net, "metal1", pad.x0, pad.y0, pad.x1, pad.y1, port, "signal", pin.direction))
+        port += 1
+    labels.append(Label("VDD", "metal1", 0, T.VDD_RAIL[0], width, T.VDD_RAIL[1], port, "power", "inout"))
+    labels.append(Label("VSS", "metal1", 0, T.VSS_RAIL[0], width, T.VSS_RAIL[1], port + 1, "ground", "inout"))
+
+    check_margins(plan.name, width, boxes)
+    return Drawing(plan.name, width, boxes, labels)
+
+
+def contact_boxes(column: Contact, row: str, y0: float, y1: float) -> list[Box]:
+    cuts = cuts_across(y0, y1)
+    x0, x1 = column.x, snap(column.x + R.cnt_size)
+    out = [box(CUT[row], x0, c, x1, c + R.cnt_size) for c in cuts]
+    low, high = snap(cuts[0] - R.m1_cnt_endcap), snap(cuts[-1] + R.cnt_size + R.m1_cnt_endcap)
+    out.append(box("metal1", x0, low, x1, high))
+    net = column.rows[row]
+    if net == RAILS[row]:
+        if row == "n":
+            out.append(box("metal1", x0, T.VSS_RAIL[1] - 0.01, x1, low))
+        else:
+            out.append(box("metal1", x0, high, x1, T.VDD_RAIL[0] + 0.01))
+    return out
+
+
+def gate_boxes(plan: Plan, gate: Gate, all_runs: dict) -> list[Box]:
+    heights = {}
+    for row in gate.rows:
+        run = next(r for r in all_runs[row] if gate in r.columns)
+        heights[row] = run.y
+    x0, x1 = gate.x, snap(gate.x + gate.length)
+    bottom = heights["n"][0] - R.gat_endcap if "n" in heights else CHANNEL_CENTRE - 0.15
+    top = heights["p"][1] + R.gat_endcap if "p" in heights else CHANNEL_CENTRE + 0.15
+    out = [box("poly", x0, bottom, x1, top)]
+    for row, (y0, y1) in heights.items():
+        out.append(box(FET[row], x0, y0, x1, y1))
+
+    centre = gate.centre if gate.contact is None else snap(gate.contact)
+    half_pad = R.cnt_size / 2 + R.cnt_poly_enc
+    pad_x0, pad_x1 = snap(centre - half_pad), snap(centre + half_pad)
+    pad_y0, pad_y1 = snap(CHANNEL_CENTRE - half_pad), snap(CHANNEL_CENTRE + half_pad)
+    out.append(box("poly", min(pad_x0, x0), pad_y0, max(pad_x1, x1), pad_y1))
+    cut_x0, cut_y0 = snap(centre - R.cnt_size / 2), snap(CHANNEL_CENTRE - R.cnt_size / 2)
+    out.append(box("metal1", cut_x0, cut_y0 - R.m1_cnt_endcap, cut_x0 + R.cnt_size, cut_y0 + R.cnt_size + R.m1_cnt_endcap))
+    out.append(box("pc", cut_x0, cut_y0, cut_x0 + R.cnt_size, cut_y0 + R.cnt_size))
+    return out
+
+
+def wire_boxes(wire) -> list[Box]:
+    half = wire.width / 2
+    if len(wire.points) < 2:
+        x, y = wire.points[0]
+        return [box(wire.layer, x - half, y - half, x + half, y + half)]
+    out = []
+    for (xa, ya), (xb, yb) in zip(wire.points, wire.points[1:]):
+        if xa != xb and ya != yb:
+            raise PlanError(f"wire {wire.net} on {wire.layer} bends off the grid from ({xa}, {ya}) to ({xb}, {yb})")
+        out.append(box(wire.layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+    return out
+
+
+def tie_boxes() -> list[Box]:
+    """Substrate tie on the VSS line and well tie on the VDD line of tap_1."""
+    x0, x1 = T.TIE_ACTIV_X
+    out = []
+    for diff, cut, (y0, y1) in (("psd", "psc", T.PTIE_ACTIV_Y), ("nsd", "nsc", T.NTIE_ACTIV_Y)):
+        out.append(box(diff, x0, y0, x1, y1))
+        for cx in cuts_across(x0, x1):
+            out.append(box(cut, cx, y0 + R.cnt_activ_enc, cx + R.cnt_size, y0 + R.cnt_activ_enc + R.cnt_size))
+    return out
+
+
+def check_margins(name: str, width: float, boxes: list[Box]) -> None:
+    margins = {"ndiff": T.ACTIV_MARGIN, "pdiff": T.ACTIV_MARGIN, "psd": T.ACTIV_MARGIN, "nsd": T.ACTIV_MARGIN,
+               "poly": T.POLY_MARGIN, "metal2": T.M2_MARGIN}
+    for shape in boxes:
+        margin = margins.get(shape.layer)
+        if shape.layer == "metal1" and not (shape.x0 == 0 and shape.x1 == width):
+            margin = T.M1_MARGIN
+        if margin is None:
+            continue
+        if shape.x0 < margin - 1e-9 or shape.x1 > width - margin + 1e-9:
+            raise PlanError(f"{name}: {shape.layer} from x {shape.x0} to {shape.x1} is within {margin} um of a side")

@@ -1,0 +1,229 @@
+"""Layout plans: device columns, contacts, wires and pins on the HatchSite row."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from hatch_sizer import template as T
+from hatch_sizer.template import RULES as R, snap
+
+# Magic layer names of the ihp-sg13g2 technology that a plan may paint
+LAYERS = {
+    "ndiff", "pdiff", "nfet", "pfet", "poly", "ndc", "pdc", "pc",
+    "metal1", "via1", "metal2", "nwell", "psd", "psc", "nsd", "nsc",
+}
+# paint order: wells, diffusion, poly, metal, then cuts, so that Magic composes
+# transistors and keeps every cut
+PAINT_ORDER = [
+    "nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "nfet", "pfet",
+    "metal1", "metal2", "ndc", "pdc", "psc", "nsc", "pc", "via1",
+]
+RAILS = {"n": "VSS", "p": "VDD"}
+
+
+class PlanError(ValueError):
+    """A plan that the generator can't place on the row."""
+
+
+@dataclass(frozen=True)
+class Box:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def __post_init__(self):
+        if self.layer not in LAYERS:
+            raise PlanError(f"unknown layer '{self.layer}'")
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise PlanError(f"empty {self.layer} box ({self.x0}, {self.y0}) to ({self.x1}, {self.y1})")
+
+    @property
+    def width(self) -> float:
+        return round(self.x1 - self.x0, 4)
+
+    @property
+    def height(self) -> float:
+        return round(self.y1 - self.y0, 4)
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    port: int
+    use: str  # signal, power or ground
+    direction: str  # input, output or inout
+
+
+def box(layer: str, x0: float, y0: float, x1: float, y1: float) -> Box:
+    return Box(layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+# columns
+
+@dataclass
+class Contact:
+    """Contacted diffusion: one column of cuts in each row that names a net."""
+
+    n: str | None = None
+    p: str | None = None
+    x: float = 0.0  # left edge of the cut, set by placement
+
+    @property
+    def rows(self) -> dict[str, str]:
+        return {row: net for row, net in (("n", self.n), ("p", self.p)) if net}
+
+    @property
+    def centre(self) -> float:
+        return snap(self.x + R.cnt_size / 2)
+
+
+@dataclass
+class Gate:
+    """A poly gate crossing the NMOS row, the PMOS row or both."""
+
+    net: str
+    wn: float | None = None
+    wp: float | None = None
+    length: float = R.gat_width
+    contact: float | None = None  # x of the gate contact's centre; None puts it on the gate
+    x: float = 0.0
+
+    @property
+    def rows(self) -> dict[str, float]:
+        return {row: w for row, w in (("n", self.wn), ("p", self.wp)) if w}
+
+    @property
+    def centre(self) -> float:
+        return snap(self.x + self.length / 2)
+
+
+@dataclass
+class Break:
+    """End of the diffusion runs, with Act.b or more to the next run."""
+
+    space: float = R.act_space
+    x: float = 0.0
+
+
+Column = Contact | Gate | Break
+
+
+@dataclass
+class Wire:
+    layer: str
+    net: str
+    points: list[tuple[float, float]]
+    width: float
+
+
+@dataclass
+class Pin:
+    net: str
+    m2: int
+    m1: int
+    direction: str = "input"
+
+
+@dataclass
+class Plan:
+    name: str
+    sites: int | None = None
+    left: float = T.ACTIV_MARGIN
+    columns: list[Column] = field(default_factory=list)
+    wires: list[Wire] = field(default_factory=list)
+    pins: list[Pin] = field(default_factory=list)
+    ties: bool = False
+
+    # building
+
+    def contact(self, n: str | None = None, p: str | None = None) -> Contact:
+        column = Contact(n, p)
+        self.columns.append(column)
+        return column
+
+    def gate(self, net: str, wn: float | None = None, wp: float | None = None,
+             length: float = R.gat_width, contact: float | None = None) -> Gate:
+        column = Gate(net, wn, wp, length, contact)
+        self.columns.append(column)
+        return column
+
+    def diffusion_break(self, space: float = R.act_space) -> Break:
+        column = Break(space)
+        self.columns.append(column)
+        return column
+
+    def wire(self, layer: str, net: str, points: list[tuple[float, float]], width: float | None = None) -> Wire:
+        if layer not in ("metal1", "metal2", "poly"):
+            raise PlanError(f"{self.name}: wires run on metal1, metal2 or poly, not '{layer}'")
+        default = {"metal1": R.m1_width, "metal2": R.m2_width, "poly": R.gat_width}[layer]
+        wire = Wire(layer, net, [(snap(x), snap(y)) for x, y in points], width or default)
+        self.wires.append(wire)
+        return wire
+
+    def pin(self, net: str, m2: int, m1: int, direction: str = "input") -> Pin:
+        pin = Pin(net, m2, m1, direction)
+        self.pins.append(pin)
+        return pin
+
+    # placement
+
+    def place(self) -> float:
+        """Set every column's x from the column model; return the right edge of the last Activ."""
+        x = self.left
+        previous: Column | None = None
+        for column in self.columns:
+            if isinstance(column, Contact):
+                if isinstance(previous, Contact):
+                    raise PlanError(f"{self.name}: two contact columns in a row need a gate or a break between them")
+                if previous is None or isinstance(previous, Break):
+                    x += R.cnt_activ_enc
+                else:
+                    x += R.cnt_activ_to_gate
+                column.x = snap(x)
+                x += R.cnt_size
+            elif isinstance(column, Gate):
+                if not column.rows:
+                    raise PlanError(f"{self.name}: gate {column.net} crosses no row")
+                if column.length < R.gat_width:
+                    raise PlanError(f"{self.name}: gate {column.net} is {column.length} um long, under Gat.a ({R.gat_width})")
+                if previous is None or isinstance(previous, Break):
+                    x += R.act_extension
+                elif isinstance(previous, Contact):
+                    x += R.cnt_activ_to_gate
+                else:
+                    x += R.gat_space
+                column.x = snap(x)
+                x += column.length
+            else:
+                if previous is None or isinstance(previous, Break):
+                    raise PlanError(f"{self.name}: a break must follow a device column")
+                if column.space < R.act_space:
+                    raise PlanError(f"{self.name}: break of {column.space} um is under Act.b ({R.act_space})")
+                x += self._run_end(previous)
+                column.x = snap(x)
+                x += column.space
+            previous = column
+        if previous is None:
+            return 0.0
+        if isinstance(previous, Break):
+            raise PlanError(f"{self.name}: the last column is a break")
+        return snap(x + self._run_end(previous))
+
+    @staticmethod
+    def _run_end(column: Column) -> float:
+        return R.cnt_activ_enc if isinstance(column, Contact) else R.act_extension
+
+    def width(self) -> float:
+        right = self.place()
+        needed = T.sites_for(right + T.ACTIV_MARGIN) if self.columns else 1
+        sites = self.sites or needed
+        if sites < needed:
+            raise PlanError(f"{self.name}: columns need {needed} sites, the plan gives {sites}")
+        return T.cell_width(sites)
