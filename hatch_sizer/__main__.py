@@ -21,6 +21,8 @@ def views(root: Path, build_dir: Path, cells: list[str]) -> None:
         shutil.copyfile(build_dir / "cdl" / f"{name}.cdl", root / "cells" / name / f"{name}.cdl")
         shutil.copyfile(build_dir / "lef" / f"{name}.lef", root / "lef" / f"{name}.lef")
     shutil.copyfile(build_dir / "lef" / "hatch_site.lef", root / "lef" / "hatch_site.lef")
+    (root / "platform").mkdir(exist_ok=True)
+    shutil.copyfile(build_dir / "platform" / "make_tracks.tcl", root / "platform" / "make_tracks.tcl")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -34,6 +36,7 @@ def main(argv: list[str] | None = None) -> int:
 
     build_dir = args.root / "build"
     tcl.write_atomic(build_dir / "lef" / "hatch_site.lef", lef.site_lef())
+    tcl.write_atomic(build_dir / "platform" / "make_tracks.tcl", template.make_tracks())
     failed = 0
     for index, name in enumerate(args.cells, start=1):
         start = time.monotonic()

@@ -57,6 +57,11 @@ class Cell:
 
 def build_cell(cell: Cell, build: Path) -> dict:
     """Render the CDL and the Tcl, run Magic, add the band and write the LEF under build/."""
+    views = [build / "cdl" / f"{cell.name}.cdl", build / "tcl" / f"{cell.name}.tcl",
+             build / "gds" / f"{cell.name}.gds", build / "lef" / f"{cell.name}.lef"]
+    for stale in views:
+        stale.unlink(missing_ok=True)
+
     sizes = cell.sizes()
     source = f"cells/{cell.name}/layout.py and cells/{cell.name}/sizes.toml"
 
@@ -69,9 +74,15 @@ def build_cell(cell: Cell, build: Path) -> dict:
     script = build / "tcl" / f"{cell.name}.tcl"
     tcl.write_atomic(script, tcl.render(drawing, source))
 
+    # the band goes in before the GDS takes its name, so a failed step leaves no GDS behind
     gds = build / "gds" / f"{cell.name}.gds"
-    magic.run_script(script, gds)
-    band.add_band(gds, cell.name, drawing.width, ties=plan.ties)
+    unbanded = gds.with_name(f"{cell.name}.magic.gds")
+    try:
+        magic.run_script(script, unbanded)
+        band.add_band(unbanded, cell.name, drawing.width, ties=plan.ties)
+        unbanded.replace(gds)
+    finally:
+        unbanded.unlink(missing_ok=True)
 
     directions = {pin.net: pin.direction for pin in plan.pins}
     text = lef.cell_lef(gds, cell.name, drawing.width, directions, welltap=cell.name in WELLTAPS)

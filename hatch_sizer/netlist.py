@@ -29,7 +29,10 @@ def count_transistors(netlist: Path, cell: str) -> dict[str, int]:
     """Count MOS devices of each kit model in one subcircuit, multiplied by m and by fingers."""
     if not netlist.is_file():
         raise NetlistError(f"no netlist at {netlist}")
-    lines = joined_lines(netlist.read_text())
+    try:
+        lines = joined_lines(netlist.read_text())
+    except NetlistError as exc:
+        raise NetlistError(f"{netlist}: {exc}") from exc
     counts = {model: 0 for model in DEVICE_MODELS}
     inside = found = False
     for number, line in lines:
@@ -40,7 +43,7 @@ def count_transistors(netlist: Path, cell: str) -> dict[str, int]:
         if keyword == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{netlist}:{number}: .subckt without a name")
-            inside = words[1] == cell
+            inside = words[1].lower() == cell.lower()
             found = found or inside
         elif keyword == ".ends":
             inside = False
@@ -49,10 +52,16 @@ def count_transistors(netlist: Path, cell: str) -> dict[str, int]:
             if model is None:
                 continue
             params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line))
-            try:
-                multiplier = int(float(params.get("m", "1"))) * int(float(params.get("ng", "1")))
-            except ValueError as exc:
-                raise NetlistError(f"{netlist}:{number}: unreadable m or ng in '{line}'") from exc
+            multiplier = 1
+            for key in ("m", "ng"):
+                text = params.get(key, "1")
+                try:
+                    value = float(text)
+                except ValueError as exc:
+                    raise NetlistError(f"{netlist}:{number}: unreadable {key}={text}") from exc
+                if value < 1 or value != int(value):
+                    raise NetlistError(f"{netlist}:{number}: {key}={text} is not a whole count")
+                multiplier *= int(value)
             counts[model] += multiplier
     if not found:
         raise NetlistError(f"{netlist} has no subcircuit {cell}")

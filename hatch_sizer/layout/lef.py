@@ -107,3 +107,46 @@ def cell_lef(gds: Path, cell_name: str, width: float, directions: dict[str, str]
         lines.append("  END")
     lines += [f"END {cell_name}", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def pin_rects(text: str) -> dict[str, list[tuple[float, float, float, float]]]:
+    """Metal1 rectangles of each signal pin of one macro, read from LEF text that this module writes."""
+    pins: dict[str, list] = {}
+    current = None
+    layer = None
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            current, layer = words[1], None
+            pins[current] = []
+        elif words[0] == "END" and current and len(words) > 1 and words[1] == current:
+            current = None
+        elif words[0] == "LAYER" and current:
+            layer = words[1]
+        elif words[0] == "RECT" and current and layer == "Metal1":
+            try:
+                x0, y0, x1, y1 = (float(w) for w in words[1:5])
+            except ValueError as exc:
+                raise LefError(f"line {number}: unreadable RECT '{raw.strip()}'") from exc
+            if len(words) != 5:
+                raise LefError(f"line {number}: a RECT takes four numbers, not '{raw.strip()}'")
+            pins[current].append((x0, y0, x1, y1))
+    if not pins:
+        raise LefError("the LEF has no PIN")
+    return pins
+
+
+def pins_off_grid(text: str, width: float) -> list[str]:
+    """Signal pins whose Metal1 covers no crossing of a Metal1 track and a Metal2 track."""
+    columns = [T.m2_track(i) for i in range(T.sites_for(width) + 1) if T.m2_track(i) < width]
+    rows = T.usable_m1_tracks() + list(T.GATE_CONTACT_TRACKS)
+    rows = [T.m1_track(t) for t in sorted(rows)]
+    off = []
+    for name, shapes in pin_rects(text).items():
+        if name in RAIL_USE:
+            continue
+        if not any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in shapes for x in columns for y in rows):
+            off.append(name)
+    return off

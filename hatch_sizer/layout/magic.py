@@ -35,10 +35,12 @@ def run_script(script: Path, gds_out: Path, magic: str = "magic") -> str:
         raise MagicError(f"the magic binary '{magic}' is not on PATH")
     rc = magicrc()
     script = script.resolve()
+    if any(character in str(script) for character in "{}\\"):
+        raise MagicError(f"the script path {script} holds a brace or a backslash, which Tcl can't source")
     with tempfile.TemporaryDirectory(prefix="hatch-magic-") as scratch:
         wrapper = Path(scratch) / "wrapper.tcl"
         wrapper.write_text(
-            f'if {{[catch {{source "{script}"}} message]}} {{\n'
+            f'if {{[catch {{source {{{script}}}}} message]}} {{\n'
             f'    puts "{ERROR_MARK} $message"\n'
             f'    quit -noprompt\n'
             f'}}\n'

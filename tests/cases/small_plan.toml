@@ -1,0 +1,2 @@
+wn = 0.40
+wp = 0.60

@@ -1,0 +1,69 @@
+from pathlib import Path
+
+import pytest
+
+from hatch_sizer.netlist import NetlistError, count_transistors, joined_lines, render_cdl
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_count_with_multipliers_and_continuation():
+    # nmos: MN0 1 + MN1 ng=2 m=2 4 = 5
+    # pmos: MP0 ng=2 m=2 on '+' lines 4 + XP1 m=2 2 + MP2 1 = 7, MP3 is a comment
+    assert count_transistors(CASES / "counted.cdl", "counted") == {"sg13_lv_nmos": 5, "sg13_lv_pmos": 7}
+    assert count_transistors(CASES / "counted.cdl", "other") == {"sg13_lv_nmos": 1, "sg13_lv_pmos": 1}
+
+
+def test_rendered_inv_1_has_two_devices():
+    assert count_transistors(ROOT / "cells" / "inv_1" / "inv_1.cdl", "inv_1") == {"sg13_lv_nmos": 1, "sg13_lv_pmos": 1}
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no netlist"):
+        count_transistors(tmp_path / "absent.cdl", "counted")
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(NetlistError, match="no subcircuit count"):
+        count_transistors(CASES / "counted.cdl", "count")
+
+
+def test_continuation_of_nothing_fails(tmp_path):
+    with pytest.raises(NetlistError, match="line 2 continues nothing"):
+        joined_lines("* header\n+ m=2\n")
+    netlist = tmp_path / "orphan.cdl"
+    netlist.write_text("+ ng=2\n.SUBCKT counted A\n.ENDS\n")
+    with pytest.raises(NetlistError, match="line 1 continues nothing"):
+        count_transistors(netlist, "counted")
+
+
+def test_unreadable_multiplier_fails(tmp_path):
+    netlist = tmp_path / "garbled.cdl"
+    netlist.write_text(".SUBCKT counted A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.52u m=two\n.ENDS\n")
+    with pytest.raises(NetlistError, match="unreadable m=two"):
+        count_transistors(netlist, "counted")
+
+
+@pytest.mark.parametrize("multiplier", ["m=1.5", "ng=0"])
+def test_fractional_or_zero_multiplier_fails(tmp_path, multiplier):
+    netlist = tmp_path / "fractional.cdl"
+    netlist.write_text(f".SUBCKT counted A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.52u {multiplier}\n.ENDS\n")
+    with pytest.raises(NetlistError, match="whole count"):
+        count_transistors(netlist, "counted")
+
+
+def test_subcircuit_name_ignores_case(tmp_path):
+    netlist = tmp_path / "upper.cdl"
+    netlist.write_text(".SUBCKT COUNTED A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.52u\n.ENDS\n")
+    assert count_transistors(netlist, "counted")["sg13_lv_nmos"] == 1
+
+
+def test_render_without_a_size_fails():
+    with pytest.raises(NetlistError, match="wp"):
+        render_cdl(ROOT / "cells" / "inv_1" / "inv_1.cdl.j2", {"wn": 0.52}, "test")
+
+
+def test_render_of_missing_template_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no CDL template"):
+        render_cdl(tmp_path / "absent.cdl.j2", {"wn": 0.52, "wp": 0.78}, "test")

@@ -1,0 +1,37 @@
+# hatch-sizer
+
+hatch-sizer sizes and lays out single-phase, low-clock-power flip-flops for IHP SG13G2 on our own 3.36 um row (`HatchSite`, 0.48 by 3.36 um, against the kit's 3.78 um). Each cell is a hand-written CDL template and a Python layout plan. The generator turns the plan and the cell's size vector into a Magic Tcl script, Magic draws the cell with the kit's technology, a KLayout step adds the pSD band, and the LEF is read back from the GDS. The cells are judged by `signoff`.
+
+The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `inv_1` and `tap_1` are drawn and pass drc, abutment, lvs, pex, lef and original. Everything not built yet is listed in `signoff/pending`.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine of this project's kind:
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python package in `.venv`, builds every drawn cell from its committed sizes under `build/`, and runs `signoff run signoff/hatch.toml` |
+| `make test` | the same install, the unit tests, the build and the whole sign-off run, then prints the open items; `.ci/run` calls it |
+
+The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2`. The Python packages (numpy, scipy, ortools, networkx, jinja2, liberty-parser, klayout and pytest) come from PyPI through `pyproject.toml`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/hatch.toml` checks every listed cell (drc with the kit's KLayout deck, abutment in flipped rows, lvs, pex, lef, original, logic, liberty, arcs, the specification rows and the `[[rebuilt]]` views). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, which is where the library stands until every cell of the plan is built.
+
+`signoff/hatch.limits.toml` is the specification (corners, binding and stretch rows, recorded figures). It is a locked copy, made with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares it with the original itself.
+
+## Working on a cell
+
+| Command | Result |
+|---|---|
+| `make cells CELLS=inv_1` | `build/cdl`, `build/tcl`, `build/gds` and `build/lef` for one cell |
+| `make views` | rebuilds and copies the generated Tcl, CDL, LEF and `platform/make_tracks.tcl` over the committed ones |
+| `make picture` | redraws `doc/img/row_inv_1_tap_1.png` from the built GDS |
+
+The committed generated files (`cells/<cell>/<cell>.tcl`, `cells/<cell>/<cell>.cdl`, `lef/*.lef`, `platform/make_tracks.tcl`) must equal what the build writes, which `signoff run` checks through its `[[rebuilt]]` entries. After changing a plan, a size vector or the template, run `make views` and commit the result.
+
+## Documents
+
+- `doc/template.rst`: the row template and the values that pass.
+- `doc/design_review.rst`: the review table of the architecture and of later changes to it.
