@@ -1,0 +1,99 @@
+Design review
+=============
+
+This table holds the failing cases found in the architecture of the library, and in later changes to it. Each case gets its fix, or the reason there is none, and the test or ``signoff run`` check that covers it, or the issue that will add that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - tap_1 in one site. Each tie would have at most 0.078 um2 of Activ (Act.d needs 0.122), the p-tie's pSD at most 0.115 um2 (pSD.k needs 0.25), and a contact would be enclosed by 0.05 um of Activ (Cnt.c needs 0.07). The drc of every cell, the abutment rows and the block would fail.
+     - serious
+     - tap_1 is two sites wide, with ties of 0.74 by 0.30 um (0.222 um2).
+     - The template tests in ``tests/test_template.py``, on paper, and ``signoff run`` drc and abutment on tap_1 beside inv_1 in flipped rows, which pass.
+   * - 2
+     - NMOS Activ starting at y = 0.36 um. In the flipped row below, an NMOS gate comes within 0.18 um of the p-tie's pSD (pSD.j needs 0.30) and its end cap within 0.03 um of the tie's Activ (Gat.d needs 0.07). A single-cell drc can't see this.
+     - serious
+     - NMOS Activ starts at 0.48 um, so the widest NMOS finger is 0.71 um (PMOS 1.07 um).
+     - As for 1.
+   * - 3
+     - Taps placed only at a fixed 38.4 um pitch. The first tie of a row is then 38.4 um or more from the row's start, so a device at its left end is about 38 um from any tie (LU.a and LU.b allow 20).
+     - serious
+     - tap_1 is also the end cap at both ends of every row, and the pitch keeps every device within 20 um of a tie.
+     - Block, issue 5: a test of the largest device-to-tie distance in the placed DEF, and the kit's DRC of the routed block.
+   * - 4
+     - Two loop workers in one project root. ``signoff extract`` writes the same ``build/extracted/<cell>.spice`` for both, so one worker can simulate the other's netlist and log a line that mixes two layouts. A shared configuration name also empties the other worker's report.
+     - serious
+     - Every worker runs in a separate root folder with its own ``signoff/`` and ``build/``, and the netlist hash is taken when ngspice starts and logged.
+     - Sizing loop, not yet filed: a test with two concurrent workers whose log lines must each carry the hash of the netlist that worker simulated.
+   * - 5
+     - The ``rerun`` bench in CI. Candidate logs are not committed, so there is no log entry for the committed vectors of the AC flops, and the bench can't run.
+     - serious
+     - CI puts the committed ``sizes.toml`` of every AC flop and of tgff_1 through the loop's evaluator, ``rerun`` matches by vector and netlist hash, and a missing entry fails.
+     - Sizing loop, not yet filed: the ``rerun`` bench in ``signoff run``, and a test that a log without the entry fails.
+   * - 6
+     - Planted faults that miss. The series-node patch changes ``layout.py`` but nothing rebuilds the GDS, so lvs reads the clean cell. The D and CLK swap applied to both CDL and layout keeps them equal, so lvs passes.
+     - serious
+     - Every ``[[fault]]`` has a ``build`` that regenerates what its patch touches. The series node is caught by ``lvs`` and the swap by ``logic``.
+     - Flops, issue 3: the ``faults`` check of ``signoff run``, with each item first shown to pass on a clean copy.
+   * - 7
+     - Energy per cycle with CLK from an ideal source. The charge into the clock pin of acff_1 comes from the source and is not counted, so its clock pin looks free while the clock inverters of tgff_1 are counted.
+     - serious
+     - CLK and D are driven by inverters on a separate supply, and the drivers' energy without the cell is subtracted. A hand check is C_pin x VDD^2 per clock cycle.
+     - Flops, issue 3: a test that compares the bench's clock share with C_pin x VDD^2.
+   * - 8
+     - Hold defined as the D change at which Q still takes the new value. This converges on the setup boundary, so hold comes out as minus setup, and the ``arcs`` check then finds the flop capturing new data inside the stated hold window.
+     - moderate
+     - Hold is the earliest D change after the rising CLK at which Q keeps the sampled value, with at most 10% more clock-to-Q and no glitch past 10% of the swing.
+     - Characterisation, issue 4: characteriser tests and ``signoff run`` arcs.
+   * - 9
+     - Gate contacts come closer than M1.b to wires on Metal1 tracks 3 and 4, so only five tracks are usable, and a contacted poly pitch of 0.51 um is wider than the 0.48 um site.
+     - moderate
+     - The template records five usable tracks and puts pins on track crossings, and the loop's column model uses 0.51, 0.31 and 1.02 um.
+     - As for 1.
+   * - 10
+     - Transistor counts. The plan's acff_1 added up to 20 while stating 22, and its additions for the stacked variants matched neither 26 nor 28.
+     - moderate
+     - acff_1 has two input inverters (22) and acssff_1 has 26. acasff_1 has 30, two more than the original circuit, and the datasheet explains where they differ.
+     - Flops, issue 3: a count test on the LVS netlists.
+   * - 11
+     - Upset study run time. 160 cases at two corners with a full 100-step sweep, even on nodes that never flip, need about 4,900 to 5,800 transients, 27 to 74 core-minutes, more than the whole sign-off stage.
+     - moderate
+     - A 100 fC probe runs first, nodes that can't flip get no bisection or sweep, the points of one flop and corner share one ngspice process, and the study has its own 10 minute line in the CI budget.
+     - Upset study, not yet filed: CI timing of the upset stage.
+   * - 12
+     - tap_1 beside tap_1. With the tie pSD of the plan (x from 0.08 to 0.88 um), two abutted taps left a 0.16 um gap between their pSD shapes (pSD.b needs 0.31). The abutment check of ``signoff run`` found it.
+     - serious
+     - The p-tie's pSD spans the full cell width.
+     - ``signoff run`` abutment, which passes.
+
+Second review of the plan (issue 7)
+-----------------------------------
+
+These cases come from the second review of the plan, which issue 7 tracks. Neither rule is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A slow falling clock edge can let new data race through an AC flop to Q.
+     - serious
+     - The rule goes into the validity of the sizing loop: Q must hold through a falling CLK at the slowest characterised slew at both corners, and that slew is CLK's max_transition.
+     - Listed in ``signoff/pending`` until built.
+   * - 2
+     - The smallest flop that writes nominally is chosen, and nothing checks it under mismatch.
+     - serious
+     - Before a vector goes to ``sizes.toml``, writes and retention must pass over a fixed-seed, fixed-count set of mismatch samples at both corners.
+     - Repeated as a sign-off bench with a zero-failure row. Listed in ``signoff/pending`` until built.
