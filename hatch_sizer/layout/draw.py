@@ -132,6 +132,8 @@ def draw(plan: Plan) -> Drawing:
 
     for wire in plan.wires:
         boxes += wire_boxes(wire)
+    for via in plan.vias:
+        boxes += via_boxes(via)
 
     port = 1
     for pin in plan.pins:
@@ -172,21 +174,76 @@ def gate_boxes(plan: Plan, gate: Gate, all_runs: dict) -> list[Box]:
         run = next(r for r in all_runs[row] if gate in r.columns)
         heights[row] = run.y
     x0, x1 = gate.x, snap(gate.x + gate.length)
+    out = [box(FET[row], x0, y0, x1, y1) for row, (y0, y1) in heights.items()]
+    if gate.split:
+        if set(heights) != {"n", "p"}:
+            raise PlanError(f"{plan.name}: split gate {gate.net}/{gate.net_p} must cross both rows")
+        return out + split_gate_boxes(plan, gate, heights)
+
     bottom = heights["n"][0] - R.gat_endcap if "n" in heights else CHANNEL_CENTRE - 0.15
     top = heights["p"][1] + R.gat_endcap if "p" in heights else CHANNEL_CENTRE + 0.15
-    out = [box("poly", x0, bottom, x1, top)]
-    for row, (y0, y1) in heights.items():
-        out.append(box(FET[row], x0, y0, x1, y1))
-
+    out.append(box("poly", x0, bottom, x1, top))
     centre = gate.centre if gate.contact is None else snap(gate.contact)
+    return out + gate_contact(x0, x1, centre, CHANNEL_CENTRE, CHANNEL_CENTRE - 0.15, CHANNEL_CENTRE + 0.15)
+
+
+# A split gate stops its NMOS half at 1.39 and starts its PMOS half at 1.57 (Gat.b apart, both end
+# caps past Gat.c). Each half takes its contact sideways, the NMOS one low and the PMOS one high, so
+# each cut stays Cnt.e from its own band.
+SPLIT_N_TOP = 1.39
+SPLIT_P_BOTTOM = 1.57
+SPLIT_N_CUT = 1.41
+SPLIT_P_CUT = 1.59
+
+
+def split_gate_boxes(plan: Plan, gate: Gate, heights: dict) -> list[Box]:
+    x0, x1 = gate.x, snap(gate.x + gate.length)
+    if gate.contact is None or gate.contact_p is None:
+        raise PlanError(f"{plan.name}: split gate {gate.net}/{gate.net_p} needs both contact positions")
     half_pad = R.cnt_size / 2 + R.cnt_poly_enc
-    pad_x0, pad_x1 = snap(centre - half_pad), snap(centre + half_pad)
-    pad_y0, pad_y1 = snap(CHANNEL_CENTRE - half_pad), snap(CHANNEL_CENTRE + half_pad)
-    out.append(box("poly", min(pad_x0, x0), pad_y0, max(pad_x1, x1), pad_y1))
-    cut_x0, cut_y0 = snap(centre - R.cnt_size / 2), snap(CHANNEL_CENTRE - R.cnt_size / 2)
-    out.append(box("metal1", cut_x0, cut_y0 - R.m1_cnt_endcap, cut_x0 + R.cnt_size, cut_y0 + R.cnt_size + R.m1_cnt_endcap))
-    out.append(box("pc", cut_x0, cut_y0, cut_x0 + R.cnt_size, cut_y0 + R.cnt_size))
+    for side, centre in (("NMOS", gate.contact), ("PMOS", gate.contact_p)):
+        if x0 - half_pad - R.gat_space < centre < x1 + half_pad + R.gat_space:
+            raise PlanError(f"{plan.name}: the {side} contact of split gate {gate.net}/{gate.net_p} "
+                            f"at x {centre} is within Gat.b of its gate")
+    if (gate.contact - gate.centre) * (gate.contact_p - gate.centre) > 0:
+        raise PlanError(f"{plan.name}: split gate {gate.net}/{gate.net_p} needs its contacts on opposite sides")
+    out = [box("poly", x0, heights["n"][0] - R.gat_endcap, x1, SPLIT_N_TOP),
+           box("poly", x0, SPLIT_P_BOTTOM, x1, heights["p"][1] + R.gat_endcap)]
+    n_strip = (SPLIT_N_TOP - R.gat_width, SPLIT_N_TOP)
+    p_strip = (SPLIT_P_BOTTOM, SPLIT_P_BOTTOM + R.gat_width)
+    out += gate_contact(x0, x1, snap(gate.contact), SPLIT_N_CUT, *n_strip)
+    out += gate_contact(x0, x1, snap(gate.contact_p), SPLIT_P_CUT, *p_strip)
     return out
+
+
+def gate_contact(x0: float, x1: float, centre: float, cut_centre: float, strip_y0: float, strip_y1: float) -> list[Box]:
+    """Poly pad, cut and Metal1 of a gate contact at (centre, cut_centre), joined to the gate by a poly strip."""
+    half_pad = R.cnt_size / 2 + R.cnt_poly_enc
+    half_cut = R.cnt_size / 2
+    out = [box("poly", centre - half_pad, cut_centre - half_pad, centre + half_pad, cut_centre + half_pad)]
+    if centre - half_pad > x1 or centre + half_pad < x0:
+        out.append(box("poly", min(centre, x0), strip_y0, max(centre, x1), strip_y1))
+    out.append(box("metal1", centre - half_cut, cut_centre - half_cut - R.m1_cnt_endcap,
+                   centre + half_cut, cut_centre + half_cut + R.m1_cnt_endcap))
+    out.append(box("pc", centre - half_cut, cut_centre - half_cut, centre + half_cut, cut_centre + half_cut))
+    return out
+
+
+def via_boxes(via) -> list[Box]:
+    half_cut = R.v1_size / 2
+    # Magic's via1 area carries a 5 nm border around the 0.19 um cut
+    area = half_cut + 0.005
+    wide = half_cut + R.m1_v1_endcap
+    narrow = half_cut + R.m1_v1_enc
+    m1 = (wide, narrow) if via.m1 == "h" else (narrow, wide)
+    wide2 = half_cut + R.m2_v1_endcap
+    narrow2 = max(half_cut + R.m2_v1_enc, R.m2_width / 2)
+    m2 = (wide2, narrow2) if via.m2 == "h" else (narrow2, wide2)
+    return [
+        box("metal1", via.x - m1[0], via.y - m1[1], via.x + m1[0], via.y + m1[1]),
+        box("metal2", via.x - m2[0], via.y - m2[1], via.x + m2[0], via.y + m2[1]),
+        box("via1", via.x - area, via.y - area, via.x + area, via.y + area),
+    ]
 
 
 def wire_boxes(wire) -> list[Box]:

@@ -93,7 +93,13 @@ class Gate:
     wp: float | None = None
     length: float = R.gat_width
     contact: float | None = None  # x of the gate contact's centre; None puts it on the gate
+    net_p: str | None = None  # a PMOS half on another net splits the poly in the channel
+    contact_p: float | None = None
     x: float = 0.0
+
+    @property
+    def split(self) -> bool:
+        return self.net_p is not None and self.net_p != self.net
 
     @property
     def rows(self) -> dict[str, float]:
@@ -124,6 +130,15 @@ class Wire:
 
 
 @dataclass
+class Via:
+    net: str
+    x: float
+    y: float
+    m1: str
+    m2: str
+
+
+@dataclass
 class Pin:
     net: str
     m2: int
@@ -139,6 +154,7 @@ class Plan:
     columns: list[Column] = field(default_factory=list)
     wires: list[Wire] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
+    vias: list[Via] = field(default_factory=list)
     ties: bool = False
 
     # building
@@ -149,8 +165,9 @@ class Plan:
         return column
 
     def gate(self, net: str, wn: float | None = None, wp: float | None = None,
-             length: float = R.gat_width, contact: float | None = None) -> Gate:
-        column = Gate(net, wn, wp, length, contact)
+             length: float = R.gat_width, contact: float | None = None,
+             net_p: str | None = None, contact_p: float | None = None) -> Gate:
+        column = Gate(net, wn, wp, length, contact, net_p, contact_p)
         self.columns.append(column)
         return column
 
@@ -166,6 +183,14 @@ class Plan:
         wire = Wire(layer, net, [(snap(x), snap(y)) for x, y in points], width or default)
         self.wires.append(wire)
         return wire
+
+    def via(self, net: str, x: float, y: float, m1: str = "h", m2: str = "v") -> Via:
+        """A Via1 with its Metal1 and Metal2 pads; m1 and m2 say which way each pad takes its end cap."""
+        if m1 not in ("h", "v") or m2 not in ("h", "v"):
+            raise PlanError(f"{self.name}: via end caps run 'h' or 'v'")
+        via = Via(net, snap(x), snap(y), m1, m2)
+        self.vias.append(via)
+        return via
 
     def pin(self, net: str, m2: int, m1: int, direction: str = "input") -> Pin:
         pin = Pin(net, m2, m1, direction)

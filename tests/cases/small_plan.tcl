@@ -16,7 +16,9 @@ paint pdiff
 # poly
 box values 0.835 0.3 0.965 3.06
 paint poly
-box values 0.09 1.35 0.965 1.65
+box values 0.09 1.35 0.39 1.65
+paint poly
+box values 0.24 1.35 0.965 1.65
 paint poly
 # nfet
 box values 0.835 0.48 0.965 0.88
