@@ -72,6 +72,11 @@ This table holds the failing cases found in the architecture of the library, and
      - serious
      - The p-tie's pSD spans the full cell width.
      - ``signoff run`` abutment, which passes.
+   * - 13
+     - A pin on Metal1 track 1 or 7. The Via1 landing that the router needs there is 0.21 um high, which leaves 0.165 um to the rail (M1.b needs 0.18). A trial cell with a pin on track 7 failed M1.b and M1.d in ``signoff run`` drc.
+     - moderate
+     - Tracks 1 and 7 carry 0.16 um wires only. Pins go on tracks 2, 5 and 6, or on 3 and 4 for the net of the gate contact there, and the generator refuses a pin beside a rail.
+     - ``tests/test_generator.py``, a pin on track 1 and on track 7 must fail.
 
 Second review of the plan (issue 7)
 -----------------------------------

@@ -206,3 +206,24 @@ def test_magic_without_kit_fails(tmp_path, monkeypatch):
     with pytest.raises(MagicError, match="no magicrc"):
         magic.run_script(CASES / "small_plan.tcl", gds)
     assert not gds.exists()
+
+
+@pytest.mark.parametrize("track", [1, 7])
+def test_pin_beside_a_rail_fails(track):
+    # a 0.21 um landing on track 1 or 7 is 0.165 um from the rail, under M1.b (0.18)
+    plan = Plan("railpin", sites=3, left=0.495)
+    plan.contact(n="VSS", p="VDD")
+    plan.gate("A", wn=0.52, wp=0.78)
+    plan.contact(n="Y", p="Y")
+    plan.pin("Y", m2=2, m1=track)
+    with pytest.raises(PlanError, match="M1.b to a rail"):
+        draw.draw(plan)
+
+
+def test_pin_on_track_two_draws():
+    plan = Plan("railpin", sites=3, left=0.495)
+    plan.contact(n="VSS", p="VDD")
+    plan.gate("A", wn=0.52, wp=0.78)
+    plan.contact(n="Y", p="Y")
+    plan.pin("Y", m2=2, m1=2)
+    assert draw.draw(plan).labels[0].text == "Y"

@@ -140,6 +140,10 @@ def draw(plan: Plan) -> Drawing:
         x, y = T.m2_track(pin.m2), T.m1_track(pin.m1)
         if pin.m1 in T.RAIL_TRACKS:
             raise PlanError(f"{plan.name}: pin {pin.net} sits on rail track {pin.m1}")
+        if abs(y - T.VSS_RAIL[1]) < PIN_PAD[1] / 2 + R.m1_space - 1e-9 or \
+                abs(T.VDD_RAIL[0] - y) < PIN_PAD[1] / 2 + R.m1_space - 1e-9:
+            raise PlanError(f"{plan.name}: pin {pin.net} on track {pin.m1} leaves a Via1 landing closer than "
+                            f"M1.b to a rail")
         if not 0 < x < width:
             raise PlanError(f"{plan.name}: pin {pin.net} on Metal2 track {pin.m2} lies outside the cell")
         pad = box("metal1", x - PIN_PAD[0] / 2, y - PIN_PAD[1] / 2, x + PIN_PAD[0] / 2, y + PIN_PAD[1] / 2)
