@@ -227,3 +227,19 @@ def test_pin_on_track_two_draws():
     plan.contact(n="Y", p="Y")
     plan.pin("Y", m2=2, m1=2)
     assert draw.draw(plan).labels[0].text == "Y"
+
+
+def test_unequal_fingers_step_at_a_contact():
+    plan = Plan("jog", sites=6, left=0.6)
+    plan.contact(n="VSS")
+    plan.gate("A", wn=0.60)
+    middle = plan.contact(n="X")
+    narrow = plan.gate("B", wn=0.35)
+    plan.contact(n="Y")
+    drawing = draw.draw(plan)
+    activ = sorted((b.x0, b.x1, b.height) for b in drawing.boxes if b.layer == "ndiff")
+    # the wide finger stops Gat.d (0.07) short of the narrow gate, the narrow one covers the shared contact
+    assert activ[0][1] == round(narrow.x - 0.07, 4) and activ[0][2] == 0.60
+    assert activ[1][0] == round(middle.x - 0.07, 4) and activ[1][2] == 0.35
+    cuts = [b for b in drawing.boxes if b.layer == "ndc" and b.x0 == middle.x]
+    assert all(b.y1 <= 0.48 + 0.35 - 0.07 for b in cuts) and len(cuts) == 1

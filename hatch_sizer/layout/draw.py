@@ -26,11 +26,25 @@ class Drawing:
     labels: list[Label]
 
 
+def band_y(row: str, width: float) -> tuple[float, float]:
+    """Activ of a finger, anchored at the outer edge of its band."""
+    low, high = BAND[row]
+    if row == "n":
+        return low, snap(low + width)
+    return snap(high - width), high
+
+
 @dataclass
 class Run:
+    """One continuous diffusion of a row. Gates may differ in width where a contact column lies
+    between them; Activ then steps down Gat.d before the narrower gate, and the cuts stay within
+    the narrower width."""
+
     row: str
     columns: list
-    width: float
+
+    def width_of(self, gate: Gate) -> float:
+        return gate.rows[self.row]
 
     @property
     def x0(self) -> float:
@@ -43,12 +57,38 @@ class Run:
         right = last.x + (R.cnt_size if isinstance(last, Contact) else last.length)
         return snap(right + (R.cnt_activ_enc if isinstance(last, Contact) else R.act_extension))
 
-    @property
-    def y(self) -> tuple[float, float]:
-        low, high = BAND[self.row]
-        if self.row == "n":
-            return low, snap(low + self.width)
-        return snap(high - self.width), high
+    def neighbours(self, index: int) -> list[Gate]:
+        return [self.columns[i] for i in (index - 1, index + 1)
+                if 0 <= i < len(self.columns) and isinstance(self.columns[i], Gate)]
+
+    def contact_width(self, index: int) -> float:
+        return min(self.width_of(g) for g in self.neighbours(index))
+
+    def activ(self) -> list[tuple[float, float, float]]:
+        """(x0, x1, width) of each gate's Activ rectangle."""
+        out = []
+        for index, gate in enumerate(self.columns):
+            if not isinstance(gate, Gate):
+                continue
+            width = self.width_of(gate)
+            edges = []
+            for step in (-1, 1):
+                near = index + step
+                if not 0 <= near < len(self.columns):
+                    edges.append(gate.x - R.act_extension if step < 0 else gate.x + gate.length + R.act_extension)
+                    continue
+                column = self.columns[near]
+                if isinstance(column, Gate):
+                    edges.append(gate.x if step < 0 else gate.x + gate.length)
+                    continue
+                edge = column.x - R.cnt_activ_enc if step < 0 else column.x + R.cnt_size + R.cnt_activ_enc
+                beyond = index + 2 * step
+                if 0 <= beyond < len(self.columns) and self.width_of(self.columns[beyond]) < width:
+                    other = self.columns[beyond]
+                    edge = (other.x + other.length + R.gat_to_activ) if step < 0 else (other.x - R.gat_to_activ)
+                edges.append(edge)
+            out.append((snap(edges[0]), snap(edges[1]), width))
+        return out
 
 
 def present(column, row: str) -> bool:
@@ -73,20 +113,25 @@ def runs(plan: Plan, row: str) -> list[Run]:
 
     result = []
     for group in groups:
-        widths = {g.rows[row] for g in group if isinstance(g, Gate)}
-        if not widths:
+        run = Run(row, group)
+        gates = [g for g in group if isinstance(g, Gate)]
+        if not gates:
             raise PlanError(f"{plan.name}: a {row}-row diffusion has no gate")
-        if len(widths) > 1:
-            raise PlanError(f"{plan.name}: gates of one {row}-row diffusion differ in width {sorted(widths)}")
-        width = widths.pop()
-        low, high = BAND[row]
-        if width > MAX_FINGER[row] + 1e-9:
-            raise PlanError(f"{plan.name}: {row}-row finger of {width} um is wider than the band ({MAX_FINGER[row]} um)")
-        if width < R.act_width - 1e-9:
-            raise PlanError(f"{plan.name}: {row}-row finger of {width} um is under Act.a ({R.act_width} um)")
-        if any(isinstance(c, Contact) for c in group) and width < SHORTEST_CONTACTED - 1e-9:
-            raise PlanError(f"{plan.name}: {row}-row finger of {width} um can't hold a contact ({SHORTEST_CONTACTED} um)")
-        result.append(Run(row, group, width))
+        for gate in gates:
+            width = run.width_of(gate)
+            if width > MAX_FINGER[row] + 1e-9:
+                raise PlanError(f"{plan.name}: {row}-row finger of {width} um is wider than the band ({MAX_FINGER[row]} um)")
+            if width < R.act_width - 1e-9:
+                raise PlanError(f"{plan.name}: {row}-row finger of {width} um is under Act.a ({R.act_width} um)")
+        for left, right in zip(group, group[1:]):
+            if isinstance(left, Gate) and isinstance(right, Gate) and run.width_of(left) != run.width_of(right):
+                raise PlanError(f"{plan.name}: gates {left.net} and {right.net} share an uncontacted {row}-row "
+                                f"diffusion but differ in width")
+        for index, column in enumerate(group):
+            if isinstance(column, Contact) and run.contact_width(index) < SHORTEST_CONTACTED - 1e-9:
+                raise PlanError(f"{plan.name}: {row}-row finger of {run.contact_width(index)} um can't hold "
+                                f"a contact ({SHORTEST_CONTACTED} um)")
+        result.append(run)
 
     for left, right in zip(result, result[1:]):
         if right.x0 - left.x1 < R.act_space - 1e-9:
@@ -120,10 +165,12 @@ def draw(plan: Plan) -> Drawing:
     all_runs = {row: runs(plan, row) for row in ("n", "p")}
     for row, row_runs in all_runs.items():
         for run in row_runs:
-            y0, y1 = run.y
-            boxes.append(box(DIFF[row], run.x0, y0, run.x1, y1))
-            for column in run.columns:
+            for x0, x1, finger in run.activ():
+                y0, y1 = band_y(row, finger)
+                boxes.append(box(DIFF[row], x0, y0, x1, y1))
+            for index, column in enumerate(run.columns):
                 if isinstance(column, Contact):
+                    y0, y1 = band_y(row, run.contact_width(index))
                     boxes += contact_boxes(column, row, y0, y1)
 
     for column in plan.columns:
@@ -173,10 +220,7 @@ def contact_boxes(column: Contact, row: str, y0: float, y1: float) -> list[Box]:
 
 
 def gate_boxes(plan: Plan, gate: Gate, all_runs: dict) -> list[Box]:
-    heights = {}
-    for row in gate.rows:
-        run = next(r for r in all_runs[row] if gate in r.columns)
-        heights[row] = run.y
+    heights = {row: band_y(row, width) for row, width in gate.rows.items()}
     x0, x1 = gate.x, snap(gate.x + gate.length)
     out = [box(FET[row], x0, y0, x1, y1) for row, (y0, y1) in heights.items()]
     if gate.split:
