@@ -22,8 +22,8 @@ MACRO inv_1
     PORT
       LAYER Metal1 ;
         RECT 1.05 0.735 1.345 0.945 ;
-        RECT 1.075 0.54 1.235 0.735 ;
-        RECT 1.075 0.945 1.235 2.82 ;
+        RECT 1.075 0.5 1.235 0.735 ;
+        RECT 1.075 0.945 1.235 2.86 ;
     END
   END Y
   PIN VDD
@@ -33,7 +33,7 @@ MACRO inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.21 1.44 3.51 ;
-        RECT 0.565 2.19 0.725 3.21 ;
+        RECT 0.565 2.26 0.725 3.21 ;
     END
   END VDD
   PIN VSS
@@ -43,7 +43,7 @@ MACRO inv_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.15 1.44 0.15 ;
-        RECT 0.565 0.15 0.725 0.87 ;
+        RECT 0.565 0.15 0.725 0.76 ;
     END
   END VSS
 END inv_1

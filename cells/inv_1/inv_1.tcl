@@ -31,17 +31,17 @@ box values 0.0 -0.15 1.44 0.15
 paint metal1
 box values 0.0 3.21 1.44 3.51
 paint metal1
-box values 0.565 0.61 0.725 0.87
+box values 0.565 0.5 0.725 0.76
 paint metal1
-box values 0.565 0.14 0.725 0.61
+box values 0.565 0.14 0.725 0.5
 paint metal1
-box values 1.075 0.61 1.235 0.87
+box values 1.075 0.5 1.235 0.76
 paint metal1
-box values 0.565 2.19 0.725 2.79
+box values 0.565 2.26 0.725 2.86
 paint metal1
-box values 0.565 2.79 0.725 3.22
+box values 0.565 2.86 0.725 3.22
 paint metal1
-box values 1.075 2.19 1.235 2.79
+box values 1.075 2.26 1.235 2.86
 paint metal1
 box values 0.16 1.37 0.32 1.63
 paint metal1
@@ -56,18 +56,18 @@ paint metal1
 box values 1.055 0.735 1.345 0.945
 paint metal1
 # ndc
-box values 0.565 0.66 0.725 0.82
+box values 0.565 0.55 0.725 0.71
 paint ndc
-box values 1.075 0.66 1.235 0.82
+box values 1.075 0.55 1.235 0.71
 paint ndc
 # pdc
-box values 0.565 2.24 0.725 2.4
+box values 0.565 2.31 0.725 2.47
 paint pdc
-box values 0.565 2.58 0.725 2.74
+box values 0.565 2.65 0.725 2.81
 paint pdc
-box values 1.075 2.24 1.235 2.4
+box values 1.075 2.31 1.235 2.47
 paint pdc
-box values 1.075 2.58 1.235 2.74
+box values 1.075 2.65 1.235 2.81
 paint pdc
 # pc
 box values 0.16 1.42 0.32 1.58

@@ -139,15 +139,19 @@ def runs(plan: Plan, row: str) -> list[Run]:
     return result
 
 
-def cuts_across(y0: float, y1: float) -> list[float]:
-    """Lower edges of the cuts that fit between y0 and y1 with Cnt.c on both ends, centred."""
+def cuts_across(y0: float, y1: float, anchor: str = "low") -> list[float]:
+    """Lower edges of the cuts that fit between y0 and y1 with Cnt.c on both ends.
+
+    Finger cuts are packed against the rail side ("low" for NMOS, "high" for PMOS), so that the
+    Metal1 over them leaves the inner part of the band free for wiring."""
     span = y1 - y0 - 2 * R.cnt_activ_enc
     count = int((span + R.cnt_space + 1e-9) // (R.cnt_size + R.cnt_space))
     if count < 1:
         return []
-    used = count * R.cnt_size + (count - 1) * R.cnt_space
-    start = y0 + R.cnt_activ_enc + (span - used) / 2
-    return [snap(start + i * (R.cnt_size + R.cnt_space)) for i in range(count)]
+    pitch = R.cnt_size + R.cnt_space
+    slack = span - (count * pitch - R.cnt_space)
+    start = y0 + R.cnt_activ_enc + {"low": 0.0, "centre": slack / 2, "high": slack}[anchor]
+    return [snap(start + i * pitch) for i in range(count)]
 
 
 def draw(plan: Plan) -> Drawing:
@@ -205,7 +209,7 @@ def draw(plan: Plan) -> Drawing:
 
 
 def contact_boxes(column: Contact, row: str, y0: float, y1: float) -> list[Box]:
-    cuts = cuts_across(y0, y1)
+    cuts = cuts_across(y0, y1, "low" if row == "n" else "high")
     x0, x1 = column.x, snap(column.x + R.cnt_size)
     out = [box(CUT[row], x0, c, x1, c + R.cnt_size) for c in cuts]
     low, high = snap(cuts[0] - R.m1_cnt_endcap), snap(cuts[-1] + R.cnt_size + R.m1_cnt_endcap)
@@ -313,7 +317,7 @@ def tie_boxes() -> list[Box]:
     out = []
     for diff, cut, (y0, y1) in (("psd", "psc", T.PTIE_ACTIV_Y), ("nsd", "nsc", T.NTIE_ACTIV_Y)):
         out.append(box(diff, x0, y0, x1, y1))
-        for cx in cuts_across(x0, x1):
+        for cx in cuts_across(x0, x1, "centre"):
             out.append(box(cut, cx, y0 + R.cnt_activ_enc, cx + R.cnt_size, y0 + R.cnt_activ_enc + R.cnt_size))
     return out
 
