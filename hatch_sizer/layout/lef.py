@@ -90,7 +90,8 @@ def cell_lef(gds: Path, cell_name: str, width: float, directions: dict[str, str]
         "  SYMMETRY X Y ;",
         f"  SITE {T.SITE_NAME} ;",
     ]
-    for name in sorted(pins, key=lambda n: (n in RAIL_USE, n)):
+    order = list(directions) + [name for name in RAIL_USE if name not in directions]
+    for name in sorted(pins, key=lambda n: order.index(n) if n in order else len(order)):
         if name in RAIL_USE:
             head = ["    DIRECTION INOUT ;", f"    USE {RAIL_USE[name]} ;", "    SHAPE ABUTMENT ;"]
         else:
