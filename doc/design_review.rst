@@ -55,7 +55,7 @@ This table holds the failing cases found in the architecture of the library, and
    * - 9
      - Gate contacts come closer than M1.b to wires on Metal1 tracks 3 and 4, so only five tracks are usable, and a contacted poly pitch of 0.51 um is wider than the 0.48 um site.
      - moderate
-     - The template records five usable tracks and puts pins on track crossings, and the loop's column model uses 0.51, 0.31 and 1.02 um.
+     - The template records five usable tracks and puts pins on track crossings, and the loop's column model uses 0.51 um for a contacted pitch, 0.31 um for a shared one and 0.51 um for a diffusion break (Act.b between the two diffusion ends, where the plan had assumed about 1.02 um).
      - As for 1.
    * - 10
      - Transistor counts. The plan's acff_1 added up to 20 while stating 22, and its additions for the stacked variants matched neither 26 nor 28.

@@ -49,10 +49,11 @@ PTIE_ACTIV_Y = (-0.15, 0.15)
 PTIE_PSD_Y = (-0.18, 0.18)
 TAP_PITCH_LIMIT = 20.0
 
-# horizontal column model (contacted poly pitch, shared uncontacted pitch, diffusion break)
+# horizontal column model: contacted poly pitch, shared uncontacted pitch, and what a diffusion
+# break adds (Act.b plus one more contact column with its Cnt.c on both sides)
 CONTACTED_PITCH = 0.51
 SHARED_PITCH = 0.31
-DIFFUSION_BREAK = 1.02
+DIFFUSION_BREAK = 0.51
 
 
 @dataclass(frozen=True)

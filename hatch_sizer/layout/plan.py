@@ -245,10 +245,13 @@ class Plan:
     def _run_end(column: Column) -> float:
         return R.cnt_activ_enc if isinstance(column, Contact) else R.act_extension
 
-    def width(self) -> float:
+    def width_sites(self) -> int:
         right = self.place()
         needed = T.sites_for(right + T.ACTIV_MARGIN) if self.columns else 1
         sites = self.sites or needed
         if sites < needed:
             raise PlanError(f"{self.name}: columns need {needed} sites, the plan gives {sites}")
-        return T.cell_width(sites)
+        return sites
+
+    def width(self) -> float:
+        return T.cell_width(self.width_sites())
