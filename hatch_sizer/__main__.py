@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from hatch_sizer import build, template
+from hatch_sizer import build, netlist, template
 from hatch_sizer.layout import lef, tcl
 
 DRAWN = ["tap_1", "inv_1"]
@@ -25,6 +25,20 @@ def views(root: Path, build_dir: Path, cells: list[str]) -> None:
     shutil.copyfile(build_dir / "platform" / "make_tracks.tcl", root / "platform" / "make_tracks.tcl")
 
 
+# transistor counts of Table I of the reference paper
+PAPER_COUNTS = {"tgff_1": 24, "acff_1": 22, "acssff_1": 26, "acasff_1": 28}
+
+
+def print_counts(folder: Path, cells: list[str]) -> int:
+    print("| Cell | NMOS | PMOS | Total | Paper |")
+    print("|---|---|---|---|---|")
+    for name in cells:
+        found = netlist.count_transistors(folder / f"{name}.spice", name)
+        nmos, pmos = found["sg13_lv_nmos"], found["sg13_lv_pmos"]
+        print(f"| {name} | {nmos} | {pmos} | {nmos + pmos} | {PAPER_COUNTS.get(name, '')} |")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="hatch_sizer")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -32,7 +46,13 @@ def main(argv: list[str] | None = None) -> int:
     make.add_argument("cells", nargs="*", default=DRAWN)
     make.add_argument("--root", type=Path, default=build.ROOT)
     make.add_argument("--views", action="store_true", help="also copy the built Tcl, CDL and LEF over the committed ones")
+    counts = sub.add_parser("counts", help="transistor counts of extracted netlists, as a table")
+    counts.add_argument("cells", nargs="+")
+    counts.add_argument("--folder", type=Path, default=build.ROOT / "build" / "extracted")
     args = parser.parse_args(argv)
+
+    if args.command == "counts":
+        return print_counts(args.folder, args.cells)
 
     build_dir = args.root / "build"
     tcl.write_atomic(build_dir / "lef" / "hatch_site.lef", lef.site_lef())
