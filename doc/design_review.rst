@@ -77,6 +77,16 @@ This table holds the failing cases found in the architecture of the library, and
      - moderate
      - Tracks 1 and 7 carry 0.16 um wires only. Pins go on tracks 2, 5 and 6, or on 3 and 4 for the net of the gate contact there, and the generator refuses a pin beside a rail.
      - ``tests/test_generator.py``, a pin on track 1 and on track 7 must fail.
+   * - 14
+     - tap_1 in the row above or below, shifted by one site. Both taps put their tie cuts on the same rail line, and two cuts per tie at x 0.23 and 0.57 um met the other tap's cut at 0.71 um, which formed a contact bar (CntB.a1, CntB.b, CntB.b2). The abutment check found it once a third cell (tgff_1) made the array shift taps by a site.
+     - serious
+     - Each tie has one cut at the cell's centre (x 0.40 to 0.56 um), on the 0.48 um site grid, so cuts of taps at any whole-site offset either coincide or keep 0.32 um apart.
+     - ``signoff run`` abutment with tap_1, inv_1 and tgff_1, which passes.
+   * - 15
+     - Split gates at the contacted pitch. The two contacts of a split gate sit on opposite sides at least 0.395 um from its centre, which collides with a neighbouring gate at 0.51 um, so a split gate can't share a diffusion with another gate.
+     - moderate
+     - tgff_1 puts each transmission gate and each clock gate of a keeper in its own short diffusion, with breaks on both sides (23 sites, 37.09 um2, within the 48.98 um2 limit). An extra spacing option on a contact column would save about three sites.
+     - ``signoff run`` drc, lvs and abutment of tgff_1, which pass.
 
 Second review of the plan (issue 7)
 -----------------------------------

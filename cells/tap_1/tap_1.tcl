@@ -19,14 +19,10 @@ paint metal1
 box values 0.0 3.21 0.96 3.51
 paint metal1
 # psc
-box values 0.23 -0.08 0.39 0.08
-paint psc
-box values 0.57 -0.08 0.73 0.08
+box values 0.4 -0.08 0.56 0.08
 paint psc
 # nsc
-box values 0.23 3.28 0.39 3.44
-paint nsc
-box values 0.57 3.28 0.73 3.44
+box values 0.4 3.28 0.56 3.44
 paint nsc
 # ports
 box values 0 3.21 0.96 3.51

@@ -317,8 +317,10 @@ def tie_boxes() -> list[Box]:
     out = []
     for diff, cut, (y0, y1) in (("psd", "psc", T.PTIE_ACTIV_Y), ("nsd", "nsc", T.NTIE_ACTIV_Y)):
         out.append(box(diff, x0, y0, x1, y1))
-        for cx in cuts_across(x0, x1, "centre"):
-            out.append(box(cut, cx, y0 + R.cnt_activ_enc, cx + R.cnt_size, y0 + R.cnt_activ_enc + R.cnt_size))
+        # One cut at the cell's centre. Taps in the flipped rows share these tie lines, and a cut on
+        # the 0.48 um site grid keeps Cnt.b to a neighbour's cut at any offset of whole sites.
+        cx = snap((T.TAP_SITES * T.SITE_WIDTH - R.cnt_size) / 2)
+        out.append(box(cut, cx, y0 + R.cnt_activ_enc, cx + R.cnt_size, y0 + R.cnt_activ_enc + R.cnt_size))
     return out
 
 
