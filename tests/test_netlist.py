@@ -67,3 +67,10 @@ def test_render_without_a_size_fails():
 def test_render_of_missing_template_fails(tmp_path):
     with pytest.raises(NetlistError, match="no CDL template"):
         render_cdl(tmp_path / "absent.cdl.j2", {"wn": 0.52, "wp": 0.78}, "test")
+
+
+@pytest.mark.parametrize("cell, nmos, pmos", [("tgff_1", 12, 12), ("acff_1", 11, 11), ("acssff_1", 13, 13)])
+def test_flop_schematics_have_the_planned_counts(cell, nmos, pmos):
+    # 24, 22 and 26 transistors; lvs holds each layout to this schematic
+    netlist = Path(__file__).resolve().parent.parent / "cells" / cell / f"{cell}.cdl"
+    assert count_transistors(netlist, cell) == {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos}
