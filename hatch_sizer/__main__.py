@@ -11,7 +11,7 @@ from pathlib import Path
 from hatch_sizer import build, netlist, template
 from hatch_sizer.layout import lef, tcl
 
-DRAWN = ["tap_1", "inv_1", "tgff_1", "acff_1"]
+DRAWN = ["tap_1", "inv_1", "tgff_1", "acff_1", "acssff_1"]
 
 
 def views(root: Path, build_dir: Path, cells: list[str]) -> None:

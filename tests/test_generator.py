@@ -243,3 +243,17 @@ def test_unequal_fingers_step_at_a_contact():
     assert activ[1][0] == round(middle.x - 0.07, 4) and activ[1][2] == 0.35
     cuts = [b for b in drawing.boxes if b.layer == "ndc" and b.x0 == middle.x]
     assert all(b.y1 <= 0.48 + 0.35 - 0.07 for b in cuts) and len(cuts) == 1
+
+
+def test_stacked_gates_share_their_series_diffusion():
+    plan = Plan("stack", sites=4)
+    plan.contact(n="VSS")
+    upper = plan.gate("A", wn=0.40)
+    lower = plan.gate("A", wn=0.40)
+    plan.contact(n="Y")
+    drawing = draw.draw(plan)
+    activ = sorted((b.x0, b.x1) for b in drawing.boxes if b.layer == "ndiff")
+    # the two rectangles meet, so the series node between the gates is one piece of Activ
+    assert any(right[0] <= left[1] for left, right in zip(activ, activ[1:]))
+    assert upper.x + upper.length < lower.x
+    assert min(x0 for x0, _ in activ) < upper.x and max(x1 for _, x1 in activ) > lower.x + lower.length

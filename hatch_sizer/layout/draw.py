@@ -79,7 +79,8 @@ class Run:
                     continue
                 column = self.columns[near]
                 if isinstance(column, Gate):
-                    edges.append(gate.x if step < 0 else gate.x + gate.length)
+                    # shared uncontacted diffusion (a series node) reaches the neighbour's poly
+                    edges.append(column.x + column.length if step < 0 else column.x)
                     continue
                 edge = column.x - R.cnt_activ_enc if step < 0 else column.x + R.cnt_size + R.cnt_activ_enc
                 beyond = index + 2 * step
