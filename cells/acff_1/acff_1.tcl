@@ -8,9 +8,9 @@ load acff_1 -silent
 box values -0.31 1.5 9.43 3.75
 paint nwell
 # ndiff
-box values 0.11 0.48 0.92 0.78
+box values 0.11 0.48 0.92 1.08
 paint ndiff
-box values 0.65 0.48 1.53 1.08
+box values 0.62 0.48 1.53 1.08
 paint ndiff
 box values 1.26 0.48 2.07 0.78
 paint ndiff
@@ -20,9 +20,9 @@ box values 2.975 0.48 3.785 0.78
 paint ndiff
 box values 4.595 0.48 5.405 0.78
 paint ndiff
-box values 5.135 0.48 6.015 1.08
+box values 5.135 0.48 6.045 1.08
 paint ndiff
-box values 5.745 0.48 6.555 0.78
+box values 5.745 0.48 6.525 1.08
 paint ndiff
 box values 6.255 0.48 7.195 0.78
 paint ndiff
@@ -31,9 +31,9 @@ paint ndiff
 box values 8.075 0.48 8.855 0.9
 paint ndiff
 # pdiff
-box values 0.11 2.43 0.92 2.88
+box values 0.11 2.28 0.92 2.88
 paint pdiff
-box values 0.65 2.28 1.53 2.88
+box values 0.62 2.28 1.53 2.88
 paint pdiff
 box values 1.26 2.38 2.07 2.88
 paint pdiff
@@ -43,9 +43,9 @@ box values 2.975 2.43 3.785 2.88
 paint pdiff
 box values 4.595 2.38 5.405 2.88
 paint pdiff
-box values 5.135 2.28 6.015 2.88
+box values 5.135 2.28 6.045 2.88
 paint pdiff
-box values 5.745 2.43 6.525 2.88
+box values 5.745 2.28 6.525 2.88
 paint pdiff
 box values 6.255 2.58 7.195 2.88
 paint pdiff
@@ -105,7 +105,7 @@ paint poly
 box values 8.215 1.35 8.515 1.65
 paint poly
 # nfet
-box values 0.45 0.48 0.58 0.78
+box values 0.45 0.48 0.58 1.08
 paint nfet
 box values 0.96 0.48 1.22 1.08
 paint nfet
@@ -119,7 +119,7 @@ box values 4.935 0.48 5.065 0.78
 paint nfet
 box values 5.445 0.48 5.705 1.08
 paint nfet
-box values 6.085 0.48 6.215 0.78
+box values 6.085 0.48 6.215 1.08
 paint nfet
 box values 6.595 0.48 6.855 0.78
 paint nfet
@@ -128,7 +128,7 @@ paint nfet
 box values 8.385 0.48 8.515 0.9
 paint nfet
 # pfet
-box values 0.45 2.43 0.58 2.88
+box values 0.45 2.28 0.58 2.88
 paint pfet
 box values 0.96 2.28 1.22 2.88
 paint pfet
@@ -142,7 +142,7 @@ box values 4.935 2.38 5.065 2.88
 paint pfet
 box values 5.445 2.28 5.705 2.88
 paint pfet
-box values 6.085 2.43 6.215 2.88
+box values 6.085 2.28 6.215 2.88
 paint pfet
 box values 6.595 2.58 6.855 2.88
 paint pfet

@@ -8,9 +8,9 @@ load acssff_1 -silent
 box values -0.31 1.5 9.43 3.75
 paint nwell
 # ndiff
-box values 0.11 0.48 0.92 0.78
+box values 0.11 0.48 0.92 1.08
 paint ndiff
-box values 0.65 0.48 1.53 1.08
+box values 0.62 0.48 1.53 1.08
 paint ndiff
 box values 1.26 0.48 2.07 0.78
 paint ndiff
@@ -20,9 +20,9 @@ box values 2.79 0.48 3.6 0.78
 paint ndiff
 box values 4.385 0.48 5.195 0.78
 paint ndiff
-box values 4.925 0.48 5.805 1.08
+box values 4.925 0.48 5.835 1.08
 paint ndiff
-box values 5.535 0.48 6.345 0.78
+box values 5.535 0.48 6.315 1.08
 paint ndiff
 box values 6.045 0.48 6.695 0.78
 paint ndiff
@@ -35,9 +35,9 @@ paint ndiff
 box values 8.225 0.48 9.005 0.9
 paint ndiff
 # pdiff
-box values 0.11 2.43 0.92 2.88
+box values 0.11 2.28 0.92 2.88
 paint pdiff
-box values 0.65 2.28 1.53 2.88
+box values 0.62 2.28 1.53 2.88
 paint pdiff
 box values 1.26 2.38 2.07 2.88
 paint pdiff
@@ -47,9 +47,9 @@ box values 2.79 2.43 3.6 2.88
 paint pdiff
 box values 4.385 2.38 5.195 2.88
 paint pdiff
-box values 4.925 2.28 5.805 2.88
+box values 4.925 2.28 5.835 2.88
 paint pdiff
-box values 5.535 2.43 6.315 2.88
+box values 5.535 2.28 6.315 2.88
 paint pdiff
 box values 6.045 2.58 6.695 2.88
 paint pdiff
@@ -121,7 +121,7 @@ paint poly
 box values 8.365 1.35 8.665 1.65
 paint poly
 # nfet
-box values 0.45 0.48 0.58 0.78
+box values 0.45 0.48 0.58 1.08
 paint nfet
 box values 0.96 0.48 1.22 1.08
 paint nfet
@@ -135,7 +135,7 @@ box values 4.725 0.48 4.855 0.78
 paint nfet
 box values 5.235 0.48 5.495 1.08
 paint nfet
-box values 5.875 0.48 6.005 0.78
+box values 5.875 0.48 6.005 1.08
 paint nfet
 box values 6.385 0.48 6.515 0.78
 paint nfet
@@ -148,7 +148,7 @@ paint nfet
 box values 8.535 0.48 8.665 0.9
 paint nfet
 # pfet
-box values 0.45 2.43 0.58 2.88
+box values 0.45 2.28 0.58 2.88
 paint pfet
 box values 0.96 2.28 1.22 2.88
 paint pfet
@@ -162,7 +162,7 @@ box values 4.725 2.38 4.855 2.88
 paint pfet
 box values 5.235 2.28 5.495 2.88
 paint pfet
-box values 5.875 2.43 6.005 2.88
+box values 5.875 2.28 6.005 2.88
 paint pfet
 box values 6.385 2.58 6.515 2.88
 paint pfet
