@@ -257,3 +257,18 @@ def test_stacked_gates_share_their_series_diffusion():
     assert any(right[0] <= left[1] for left, right in zip(activ, activ[1:]))
     assert upper.x + upper.length < lower.x
     assert min(x0 for x0, _ in activ) < upper.x and max(x1 for _, x1 in activ) > lower.x + lower.length
+
+
+@pytest.mark.parametrize("gap, fails", [(0.22, True), (0.225, False)])
+def test_vias_of_two_nets_keep_more_than_v1b(gap, fails):
+    plan = Plan("vias", sites=3, left=0.495)
+    plan.contact(n="VSS", p="VDD")
+    plan.gate("A", wn=0.52, wp=0.78)
+    plan.contact(n="Y", p="Y")
+    plan.via("A", 0.40, 2.10)
+    plan.via("Y", round(0.40 + 0.19 + gap, 4), 2.10)
+    if fails:
+        with pytest.raises(PlanError, match="Via1 of A"):
+            draw.draw(plan)
+    else:
+        draw.draw(plan)

@@ -184,6 +184,7 @@ def draw(plan: Plan) -> Drawing:
 
     for wire in plan.wires:
         boxes += wire_boxes(wire)
+    check_via_spacing(plan)
     for via in plan.vias:
         boxes += via_boxes(via)
 
@@ -280,6 +281,23 @@ def gate_contact(x0: float, x1: float, centre: float, cut_centre: float, strip_y
                    centre + half_cut, cut_centre + half_cut + R.m1_cnt_endcap))
     out.append(box("pc", centre - half_cut, cut_centre - half_cut, centre + half_cut, cut_centre + half_cut))
     return out
+
+
+# Magic merges Via1 cuts that stand exactly V1.b apart when it reads the GDS back, which shorts
+# two nets in lvs although drc passes, so cuts of different nets keep one grid step more.
+VIA_SPACE_OTHER_NET = round(R.v1_space + 0.005, 4)
+
+
+def check_via_spacing(plan: Plan) -> None:
+    for index, first in enumerate(plan.vias):
+        for second in plan.vias[index + 1:]:
+            if first.net == second.net:
+                continue
+            dx = max(abs(first.x - second.x) - R.v1_size, 0.0)
+            dy = max(abs(first.y - second.y) - R.v1_size, 0.0)
+            if (dx * dx + dy * dy) ** 0.5 < VIA_SPACE_OTHER_NET - 1e-9:
+                raise PlanError(f"{plan.name}: Via1 of {first.net} at ({first.x}, {first.y}) and of {second.net} "
+                                f"at ({second.x}, {second.y}) are closer than {VIA_SPACE_OTHER_NET} um")
 
 
 def via_boxes(via) -> list[Box]:
