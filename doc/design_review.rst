@@ -87,11 +87,36 @@ This table holds the failing cases found in the architecture of the library, and
      - moderate
      - tgff_1 puts each transmission gate and each clock gate of a keeper in its own short diffusion, with breaks on both sides (23 sites, 37.09 um2, within the 48.98 um2 limit). An extra spacing option on a contact column would save about three sites.
      - ``signoff run`` drc, lvs and abutment of tgff_1, which pass.
+   * - 16
+     - Two stacked gates. ``Run.activ()`` drew Activ only under each gate and left the 0.18 um series node between them open, which broke Act.b, Act.c and Gat.c and lost the series nodes in lvs.
+     - serious
+     - A gate whose neighbour is a gate reaches that neighbour's poly, so the shared diffusion is drawn.
+     - ``tests/test_generator.py``, stacked gates share their series diffusion; ``signoff run`` drc and lvs of acssff_1.
+   * - 17
+     - Via1 cuts of two nets exactly V1.b (0.22 um) apart. drc passes, but Magic merges the two cuts when it reads the GDS, and lvs saw d1 shorted to CLK in a draft of acssff_1.
+     - moderate
+     - The generator refuses Via1 cuts of different nets closer than 0.225 um.
+     - ``tests/test_generator.py``, 0.22 um must fail and 0.225 um must draw.
+   * - 18
+     - acff_1 at its first hand-sized start. On the rising edge the slave keepers (0.30 by 0.26 um) overwrite the master through the transfer devices, so Q keeps its old value at tt and ss. The first write check of the schematics (``python3 -m hatch_sizer.write``) showed it.
+     - serious
+     - The AC elements of both AC flops are 0.60 um wide (0.26 um long), against 0.46 um needed at tt.
+     - The write check of ``doc/flops.rst`` and the write rows of ``signoff/hatch.toml``.
+   * - 19
+     - acff_1 after extraction. With 0.30 um master inverters the schematic writes, but the extracted netlist does not, because the wiring on the slave nodes (4.7 fF on sb) dumps enough charge into the master at the rising edge to flip it. ``signoff sim signoff/hatch.toml write`` showed Q stuck at 0 at tt and ss.
+     - serious
+     - The master inverters of both AC flops are 0.60 um wide on both sides. 0.45 um already writes after extraction at both corners.
+     - The rows acff_1_write and acssff_1_write of ``signoff/hatch.toml``, on the extracted netlists at tt and ss over 30 mismatch samples.
+   * - 20
+     - The area rows of the specification are measured by ``signoff`` over the bounding box of the GDS, which includes the NWell beyond the side edges and the rails beyond the row, so acff_1 reads 37.99 um2 there against 30.64 um2 inside its boundary (9.12 by 3.36 um). The kit's 48.99 um2 for sg13g2_dfrbpq_1 is its boundary.
+     - minor
+     - None in the cells. The binding rows pass either way. The stretch rows miss by either measure, and the datasheets will give both figures.
+     - ``signoff run`` spec, which prints the bounding-box figure, and its lvs figure CELL.area_um2, which is the boundary.
 
 Second review of the plan (issue 7)
 -----------------------------------
 
-These cases come from the second review of the plan, which issue 7 tracks. Neither rule is built yet.
+These cases were raised by reading the plan, with nothing simulated. Each was run as a short simulation, first on a hand schematic of acff_1 (``doc/study/issue7_cases.rst``) and then on the extracted layouts through ``signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -103,12 +128,12 @@ These cases come from the second review of the plan, which issue 7 tracks. Neith
      - Fix
      - Test or run that covers it
    * - 1
-     - A slow falling clock edge can let new data race through an AC flop to Q.
-     - serious
-     - The rule goes into the validity of the sizing loop: Q must hold through a falling CLK at the slowest characterised slew at both corners, and that slew is CLK's max_transition.
-     - Listed in ``signoff/pending`` until built.
+     - A slow falling clock edge could let new data race through an AC flop to Q, because the same CLK opens the master's PMOS and the slave's NMOS pass devices.
+     - none found
+     - No fix was needed. On the hand schematic, with CLK falling in 20 ps to 30 ns at tt and ss and with the widest pass devices of the row, Q moved by 1.3% of the swing at most. The master turns only once CLK is below 0.17 to 0.59 V, when the slave's pass devices have little drive left. On the extracted cells Q moves by less than 0.05% with a 3 ns fall. The loop's validity will still include the hold through a falling CLK at the slowest characterised slew.
+     - Rows tgff_1_fall_hold, acff_1_fall_hold and acssff_1_fall_hold of ``signoff/hatch.toml`` (bench ``benches/flops_fall.sp``), and a ``plan:loop`` row in ``signoff/pending`` for the loop.
    * - 2
      - The smallest flop that writes nominally is chosen, and nothing checks it under mismatch.
      - serious
-     - Before a vector goes to ``sizes.toml``, writes and retention must pass over a fixed-seed, fixed-count set of mismatch samples at both corners.
-     - Repeated as a sign-off bench with a zero-failure row. Listed in ``signoff/pending`` until built.
+     - The case holds. A hand-sized acff_1 whose AC elements were grown to the last width that writes nominally at ss failed in 26 of 50 mismatch samples, and 0.05 um further back still in 5. The committed vectors are now checked over 30 mismatch samples at tt and ss. The sizing loop must check writes and retention over a fixed-seed, fixed-count set of mismatch samples at both corners before a vector goes to ``sizes.toml``.
+     - Rows acff_1_write and acssff_1_write of ``signoff/hatch.toml`` (bench ``benches/flops_write.sp``, ``samples = 30`` at tt and ss), which pass, and a ``plan:loop`` row in ``signoff/pending`` for the loop.
