@@ -1,0 +1,270 @@
+Flip-flops
+==========
+
+The library has three flops with the same ports (D, CLK, Q, VDD and VSS, no reset), and each takes D on the rising edge of CLK. tgff_1 is our transmission-gate reference. acff_1 and acssff_1 follow the Adaptive Coupling Flip-Flop and its slave-stacked variant from "A Non-Redundant Low-Power Flip Flop with Stacked Transistors in a 65 nm Thin BOX FDSOI Process", sections II.A to II.C, re-sized for ``sg13_lv_nmos`` and ``sg13_lv_pmos``. Each flop is a CDL template in ``cells/<cell>/`` with its size vector in ``sizes.toml``, which equals ``start.toml`` until the sizing loop has run.
+
+Circuits
+--------
+
+tgff_1
+~~~~~~
+
+D is inverted and passed into the master by a transmission gate while CLK is low. The master holds the value with an inverter and a clocked inverter that is enabled while CLK is high, and a second transmission gate, open while CLK is high, copies it into an identical slave. Q is buffered from the slave. Two local inverters make the complementary clocks (``cn`` and ``cp``), and they take much of the clock energy. This is the TGFF of section II.A, with its 24 transistors.
+
+acff_1
+~~~~~~
+
+acff_1 is the ACFF of section II.A. Two inverters buffer D into ``d1`` (not D) and ``d2`` (D). While CLK is low, two PMOS pass devices (MPW1, MPW2) write ``d2`` and ``d1`` into the master nodes ``m`` and ``mb``. The two master inverters are coupled through two AC elements, each a PMOS and an NMOS in parallel whose gates take ``d2`` or ``d1``. The element that would fight a new value is the one that passes the old level poorly, so a PMOS pass device can overwrite the master. On a write of 1, for example, the element between ``mba`` and ``m`` has its gates at ``d1`` = 0 and can pass the old 0 only through its PMOS. While CLK is high, two NMOS transfer devices (MNT1, MNT2) copy ``m`` and ``mb`` into the slave nodes ``s`` and ``sb``, which two inverters hold, and Q is buffered from ``sb``. CLK drives only these four gates and there is no local inverted clock, which is where the flop saves its clock energy. It has 22 transistors.
+
+acssff_1
+~~~~~~~~
+
+acssff_1 is the AC Slave Stacked FF (AC_SS) of section II.C. It is acff_1 with each slave inverter replaced by the stacked inverter of section II.B, two NMOS and two PMOS in series, which gives 26 transistors. The paper stacks only the slave because the slave is the weak latch of the ACFF against soft errors. SG13G2 is bulk silicon, so whatever the stack buys here is judged by our own upset runs alone.
+
+Write check
+-----------
+
+The write check asks whether a flop takes both values on a rising edge and keeps them in every static (D, CLK) state. These are the four states (0, 0), (0, 1), (1, 0) and (1, 1) for which the paper reports critical charge and soft error rates (sections II.A and III). The testbench ``benches/write.sp`` drives D and CLK from PWL sources with 20 ps ramps, loads Q with 5 fF and runs at the corner's VDD, 1.20 V and 25 C for tt and 1.08 V and 125 C for ss. Every input change starts a 2 ns state, and Q is read 50 ps before the next change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From (ns)
+     - D
+     - CLK
+     - Check point
+     - Q
+   * - 0
+     - 0
+     - 0
+     -
+     -
+   * - 2
+     - 0
+     - 1
+     - (preset)
+     -
+   * - 4
+     - 0
+     - 0
+     -
+     -
+   * - 6
+     - 1
+     - 0
+     - start_10
+     - 0
+   * - 8
+     - 1
+     - 1
+     - write1_11
+     - 1
+   * - 10
+     - 0
+     - 1
+     - hold1_01
+     - 1
+   * - 12
+     - 0
+     - 0
+     - hold1_00
+     - 1
+   * - 14
+     - 1
+     - 0
+     - hold1_10
+     - 1
+   * - 16
+     - 0
+     - 0
+     - ready0_00
+     - 1
+   * - 18
+     - 0
+     - 1
+     - write0_01
+     - 0
+   * - 20
+     - 1
+     - 1
+     - hold0_11
+     - 0
+   * - 22
+     - 1
+     - 0
+     - hold0_10
+     - 0
+   * - 24
+     - 0
+     - 0
+     - hold0_00
+     - 0
+
+The first rising edge, with D = 0, presets Q to 0, so the write of 1 at 8 ns is a real change. A check point is correct when the settled Q is at or above 90% of VDD for a 1, or at or below 10% of VDD for a 0. Anything in between, such as a Q that settles at 55% of VDD, is not written.
+
+``hatch_sizer.write.write_check`` renders the testbench for one cell and corner and runs ngspice on the given netlist. The kit's MOS models are subcircuits in ngspice, so ``hatch_sizer.sim`` turns the CDL's M-lines into X-lines when it writes the include. Every run gets its own folder under ``build/sim/`` with the kit's ``.spiceinit`` and ``set num_threads=1``. A run that exits with an error, an ngspice error line, a failed ``.meas``, or a figure that is missing or not a number stops the check with an error. The runs below are on the rendered schematics, so wiring capacitance is not included. The sizing loop will run the same check on extracted netlists.
+
+Two sweeps show how much room a size vector has. Each moves one width from 0.15 um, the kit's narrowest device, in 0.01 um steps, with all steps in one ngspice process, and a step passes when every check point is correct. The pass device sweep sets the master pass devices (``wp_write``) from 0.15 um up to the chosen width. In tgff_1 it sets both devices of both transmission gates (``wn_tg`` and ``wp_tg``) to the swept width, because the two gates share their sizes. The AC element sweep sets ``wn_ac`` and ``wp_ac`` together, up to 0.71 um (one NMOS finger of the row).
+
+Results
+~~~~~~~
+
+This table is the output of ``python3 -m hatch_sizer.write --jobs 6 tgff_1 acff_1 acssff_1``, run with ngspice 45 on the committed sizes. A check point column says yes when every point of its group is correct, and gives in parentheses the settled Q of the worst point as a fraction of VDD. Hold 1 covers hold1_01, hold1_00, hold1_10 and ready0_00, and Hold 0 covers hold0_11, hold0_10 and hold0_00. The sweep columns give the unbroken range of passing widths around the chosen one, with the chosen width in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Preset 0
+     - Write 1
+     - Hold 1
+     - Write 0
+     - Hold 0
+     - Pass device (um)
+     - AC element (um)
+   * - tgff_1
+     - tt
+     - yes (0.000)
+     - yes (1.000)
+     - yes (1.000)
+     - yes (0.000)
+     - yes (0.000)
+     - 0.15 to 0.45 (0.30/0.45)
+     - no AC element
+   * - tgff_1
+     - ss
+     - yes (0.000)
+     - yes (1.000)
+     - yes (1.000)
+     - yes (0.000)
+     - yes (0.000)
+     - 0.15 to 0.45 (0.30/0.45)
+     - no AC element
+   * - acff_1
+     - tt
+     - yes (0.000)
+     - yes (1.000)
+     - yes (1.000)
+     - yes (0.000)
+     - yes (0.000)
+     - 0.15 to 0.50 (0.50)
+     - 0.26 to 0.71 (0.60/0.60)
+   * - acff_1
+     - ss
+     - yes (0.000)
+     - yes (1.000)
+     - yes (1.000)
+     - yes (0.000)
+     - yes (0.000)
+     - 0.15 to 0.50 (0.50)
+     - 0.24 to 0.71 (0.60/0.60)
+   * - acssff_1
+     - tt
+     - yes (0.000)
+     - yes (1.000)
+     - yes (1.000)
+     - yes (0.000)
+     - yes (0.000)
+     - 0.15 to 0.50 (0.50)
+     - 0.15 to 0.71 (0.60/0.60)
+   * - acssff_1
+     - ss
+     - yes (0.000)
+     - yes (1.000)
+     - yes (1.000)
+     - yes (0.000)
+     - yes (0.000)
+     - 0.15 to 0.50 (0.50)
+     - 0.15 to 0.71 (0.60/0.60)
+
+All three flops write and hold at both corners. The same writes are checked on the extracted netlists by the rows tgff_1_write, acff_1_write and acssff_1_write of ``signoff/hatch.toml`` (bench ``benches/flops_write.sp``), for the AC flops over 30 mismatch samples at tt and ss.
+
+Pass device and AC element sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The write into the master is not what limits the AC flops. The 0.50 um master pass devices could go down to the kit's 0.15 um at both corners, because the AC element that fights a new value passes the old level through one device only, and through a 0.26 um channel. We keep 0.50 um for clock-to-Q until the flops bench can weigh it against energy.
+
+The limit is the transfer on the rising edge. The master pass devices are then off, so the master is held only through its AC elements, while the slave still holds the old value and pulls on ``m`` and ``mb`` through the NMOS transfer devices. The master must win. In the first start vector of acff_1, with 0.30 um AC elements, it did not, and Q kept its old value at both corners. The AC elements were widened to 0.60 um, which leaves room down to 0.26 um at tt and 0.24 um at ss and up to the 0.71 um of one NMOS finger, so the width sits in the middle of its range. A hand-sized schematic with AC elements grown to the last width that writes nominally failed in 26 of 50 mismatch samples (``doc/study/issue7_cases.rst``), so the AC width must not be pushed to its upper edge either.
+
+After extraction the wiring on the slave nodes (4.7 fF on ``sb``) adds charge that the master must absorb at the rising edge, and acff_1 with 0.30 um master inverters failed to write in ``signoff sim signoff/hatch.toml write``, although its schematic passes. The master inverters of both AC flops are 0.60 um wide on both sides, where 0.45 um already writes after extraction at both corners.
+
+Layout
+------
+
+Every flop is drawn by its own ``cells/<cell>/layout.py`` on the HatchSite row (``doc/template.rst``) from the committed ``sizes.toml``, and ``signoff run signoff/hatch.toml`` finds it clean in drc, abutment (beside tap_1 and inv_1 in flipped rows), lvs, lef and original. The figures below come from that run. The boundary area is the cell's width times 3.36 um. The area row of the specification is measured by ``signoff`` over the bounding box of the GDS, which also holds the NWell beyond the side edges and the rails beyond the row, and it is given too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Width (um)
+     - Boundary area (um2)
+     - Bounding box area (um2)
+     - Wiring (fF)
+   * - tgff_1
+     - 23
+     - 11.04
+     - 37.09
+     - 45.47
+     - 13.3
+   * - acff_1
+     - 19
+     - 9.12
+     - 30.64
+     - 37.99
+     - 15.0
+   * - acssff_1
+     - 19
+     - 9.12
+     - 30.64
+     - 37.99
+     - 15.1
+   * - sg13g2_dfrbpq_1 (kit)
+     - 
+     - 12.96
+     - 48.99
+     - 
+     - 
+   * - sg13g2_dfrbp_1 (kit)
+     - 
+     - 13.92
+     - 52.62
+     - 
+     - 
+
+Both kit flops are on the 3.78 um row and have a reset, so they are context, not a like-for-like comparison. The specification's binding limit is 48.98 um2 for every flop, and all three meet it by either measure. The stretch rows (20.97 um2 for acff_1 and 24.19 um2 for acssff_1) are missed.
+
+The AC flops place their master in two diffusions around the input buffer, with the AC elements beside the master inverters, and their slave keepers and Q inverter in the last two diffusions. The NMOS and PMOS contacts of a net are joined on Metal2 where a gate contact stands beside them, and the long nets (m, mb, d1, d2, CLK, s, sb) use a Metal1 lane on each side of the gate contacts and Metal2 lanes over the rails. acssff_1 keeps the same floorplan, and each stack's series node is an uncontacted diffusion between its two gates. tgff_1 needs a diffusion break on both sides of each split gate (a transmission gate or a clocked inverter's clock gate), which is why it is four sites wider. Each ``layout.py`` is fitted to its committed sizes, with one finger a device and fingers under 0.64 um. A vector outside that will need the plan redrawn, which the sizing loop must take into account.
+
+Transistor counts
+-----------------
+
+The counts are taken from the netlists that ``signoff extract signoff/hatch.toml tgff_1 acff_1 acssff_1`` writes, with ``python3 -m hatch_sizer counts tgff_1 acff_1 acssff_1``, next to Table I of the reference paper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - NMOS
+     - PMOS
+     - Total
+     - Paper, Table I
+   * - tgff_1
+     - 12
+     - 12
+     - 24
+     - 24
+   * - acff_1
+     - 11
+     - 11
+     - 22
+     - 22
+   * - acssff_1
+     - 13
+     - 13
+     - 26
+     - 26
+
+The counts agree with the paper. acasff_1, which is not drawn yet, stacks the two master inverters as well and will have 30 against the paper's 28. The paper does not list that flop's devices, so the difference will be worked out when it is drawn.
