@@ -1,0 +1,1 @@
+"""Characterisation of the drawn cells: measurements, Liberty and Verilog."""
