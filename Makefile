@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hatch.toml
 CELLS ?=
 
-.PHONY: all setup cells views picture unit signoff test clean
+.PHONY: all setup cells extract char libs libviews views picture unit signoff test clean
 
 all: cells signoff
 
@@ -18,9 +18,30 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
+DRAWN := tap_1 inv_1 tgff_1 acff_1 acssff_1
+
 # views of every drawn cell under build/
 cells: setup
 	$(PYTHON) -m hatch_sizer build $(CELLS)
+
+# netlists with parasitics, the only ones that are characterised
+extract: cells
+	signoff extract $(CONFIG) $(DRAWN)
+
+# characterisation at tt and ss, then the Liberty of each corner and the models from lib/hatch_tt.lib
+char: extract
+	$(PYTHON) -m hatch_sizer.characterise --jobs $(shell nproc)
+
+libs: char
+	$(PYTHON) -m hatch_sizer.characterise.liberty --corner tt build/lib/hatch_tt.lib
+	$(PYTHON) -m hatch_sizer.characterise.liberty --corner ss build/lib/hatch_ss.lib
+	$(PYTHON) -m hatch_sizer.characterise.verilog --lib lib/hatch_tt.lib build/verilog
+
+# copy the built Liberty over lib/, then write the models from it over verilog/
+libviews: libs
+	mkdir -p lib
+	cp build/lib/hatch_tt.lib build/lib/hatch_ss.lib lib/
+	$(PYTHON) -m hatch_sizer.characterise.verilog --lib lib/hatch_tt.lib verilog
 
 # also copy the built Tcl, CDL and LEF over the committed views
 views: setup
@@ -29,11 +50,12 @@ views: setup
 picture: cells
 	$(PYTHON) -m hatch_sizer.picture doc/img/row_inv_1_tap_1.png
 
-unit: setup
+# some tests compare the characterisation of the current netlists with plain decks
+unit: libs
 	$(PYTHON) -m pytest -q tests
 
 # OPEN is accepted while every failing item is listed in signoff/pending; FAIL and ERROR stop here
-signoff: cells
+signoff: libs
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -12,7 +12,7 @@ from hatch_sizer.characterise.liberty import CellView, LibertyError, Table, read
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIB = ROOT / "build" / "lib" / "hatch_tt.lib"
 OUT = ROOT / "build" / "verilog"
-POINT = "the middle of each table index (the third of five points, the second of three)"
+POINT = "entry n // 2 (from 0) of each table index of n points, the middle one where n is odd"
 
 NAME = re.compile(r"[A-Za-z_]\w*")
 FUNCTION = re.compile(r"[\w\s!&|^*+()]+")
