@@ -1,41 +1,18 @@
 """acssff_1: acff_1's floorplan with each slave keeper a stacked inverter, in 19 sites."""
 
+from hatch_sizer.layout.acwiring import (
+    N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, CLOCK_LANE, VSS_LANE, VDD_LANE, N_STRETCH, P_STRETCH, M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, PIN_CLEAR, M2_PITCH, metal2_strap, sizes_by_group,
+)
 from hatch_sizer.layout.plan import Plan
 from hatch_sizer.template import m1_track, m2_track
 
-# wiring rows
-N_STRIP = 0.63
-P_STRIP = 2.73
-PAD = 1.50
-BELOW = 1.05
-ABOVE = 1.915
-TOP = 2.28
 D1_STEP = 2.085
-CLOCK_LANE = 2.69
-
-# The rail lanes stay 0.105 um inside the cell, so Metal2 in the flipped row keeps Mn.b.
-VSS_LANE = 0.205
-VDD_LANE = 3.155
-
-# strips lengthened to M1.b from the rails
-N_STRETCH = 0.41
-P_STRETCH = 2.95
-
-# steps from a strap or a contact
-M1_CLEAR = 0.365  # Metal1 pad of a Via1 beside a 0.16 um strap
-M2_CLEAR = 0.455  # Metal2 pad of a Via1 beside a 0.20 um strap
-STRAP_PITCH = 0.34  # gate contact Metal1 beside a strap
-PAD_PITCH = 0.48  # two gate contacts at Gat.b
-PIN_CLEAR = 0.405  # a 0.16 um strap beside a pin's Metal1
-M2_PITCH = 0.41  # two 0.20 um Metal2 shapes, such as a strap and the router's landing pad on a pin
 
 
 def plan(sizes: dict) -> Plan:
-    master = dict(wn=sizes["wn_master"], wp=sizes["wp_master"])
-    coupling = dict(wn=sizes["wn_ac"], wp=sizes["wp_ac"], length=sizes["l_ac"])
-    clocked = dict(wn=sizes["wn_transfer"], wp=sizes["wp_write"])
-    buffer = dict(wn=sizes["wn_in"], wp=sizes["wp_in"])
-    keeper = dict(wn=sizes["wn_slave"], wp=sizes["wp_slave"], length=sizes["l_slave"])
+    groups = sizes_by_group(sizes)
+    master, coupling, clocked = groups["master"], groups["coupling"], groups["clocked"]
+    buffer, keeper = groups["buffer"], groups["keeper"]
 
     p = Plan("acssff_1", sites=19)
 
@@ -184,12 +161,3 @@ def plan(sizes: dict) -> Plan:
     p.pin("CLK", m2=3, m1=4)
     p.pin("Q", m2=18, m1=2, direction="output")
     return p
-
-
-def metal2_strap(p: Plan, net: str, x: float, top: str = "h") -> None:
-    """Join the NMOS and PMOS strips of a column on Metal2, with each strip lengthened for M1.d."""
-    p.via(net, x, N_STRIP, m2="h")
-    p.via(net, x, P_STRIP, m2=top)
-    p.wire("metal2", net, [(x, N_STRIP), (x, P_STRIP)])
-    p.wire("metal1", net, [(x, N_STRETCH), (x, N_STRIP)])
-    p.wire("metal1", net, [(x, P_STRIP), (x, P_STRETCH)])
