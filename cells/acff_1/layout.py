@@ -1,7 +1,8 @@
 """acff_1: the master in two diffusions around the input buffer, the slave at the right, in 19 sites."""
 
 from hatch_sizer.layout.acwiring import (
-    N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, CLOCK_LANE, VSS_LANE, VDD_LANE, N_STRETCH, P_STRETCH, M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, metal2_strap, sizes_by_group,
+    N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, CLOCK_LANE, VSS_LANE, VDD_LANE, N_STRETCH,
+    M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, metal2_strap, sizes_by_group,
 )
 from hatch_sizer.layout.plan import Plan
 from hatch_sizer.template import m1_track, m2_track

@@ -1,7 +1,9 @@
 """acssff_1: acff_1's floorplan with each slave keeper a stacked inverter, in 19 sites."""
 
 from hatch_sizer.layout.acwiring import (
-    N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, CLOCK_LANE, VSS_LANE, VDD_LANE, N_STRETCH, P_STRETCH, M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, PIN_CLEAR, M2_PITCH, metal2_strap, sizes_by_group,
+    N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, CLOCK_LANE, VSS_LANE, VDD_LANE, N_STRETCH,
+    M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, PIN_CLEAR, M2_PITCH, metal2_strap,
+    sizes_by_group,
 )
 from hatch_sizer.layout.plan import Plan
 from hatch_sizer.template import m1_track, m2_track
