@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hatch.toml
 CELLS ?=
 
-.PHONY: all setup cells extract char libs libviews views picture unit signoff test clean
+.PHONY: all setup cells extract char libs libviews block views picture unit signoff test clean
 
 all: cells signoff
 
@@ -50,12 +50,16 @@ views: setup
 picture: cells
 	$(PYTHON) -m hatch_sizer.picture doc/img/row_inv_1_tap_1.png
 
+# place and route hatch_block in build/block/ (doc/block.rst)
+block: cells
+	$(PYTHON) -m hatch_sizer.block run
+
 # some tests compare the characterisation of the current netlists with plain decks
 unit: libs
 	$(PYTHON) -m pytest -q tests
 
 # OPEN is accepted while every failing item is listed in signoff/pending; FAIL and ERROR stop here
-signoff: libs
+signoff: libs block
 	signoff run $(CONFIG)
 
 test: unit signoff

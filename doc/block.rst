@@ -1,0 +1,162 @@
+The test block
+==============
+
+``hatch_block`` is a small block made only of our own cells, inv_1, tap_1, tgff_1, acff_1 and acssff_1, and placed and routed by OpenROAD-flow-scripts on the HatchSite row. Cells that pass drc, lvs and abutment on their own can still fail once a router has to reach their pins and a power grid has to reach their rails, and the block is where we find that out. It is judged by the ``routed`` check of ``signoff run``, which asks that the block uses every row cell as now drawn and that its GDS passes the kit's DRC and LVS.
+
+Function
+--------
+
+The block holds a twelve-stage shift register and a six-bit Johnson counter on one clock. The netlist, ``block/hatch_block.v``, is written by hand from the cells and goes through the flow unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - clock of every flop, taken on the rising edge
+   * - ``shift_in``
+     - input
+     - serial input of the shift register
+   * - ``shift_out``
+     - output
+     - ``shift_in`` twelve rising edges of ``clk`` later
+   * - ``count[5:0]``
+     - output
+     - state of the Johnson counter
+
+The shift register runs tgff_1, tgff_1, acff_1, acff_1, acssff_1, acssff_1, tgff_1, acssff_1, acff_1, tgff_1, acff_1 and acssff_1, from ``shift_00`` to ``shift_11``. That is four of each flop, and every kind drives every kind, itself included, at least once, so a hold problem between any two flops would show up here.
+
+The counter is ``count_0`` to ``count_5`` (tgff_1, acff_1, acssff_1 and the same again), with inv_1 from ``count[5]`` back into ``count_0``. The library has no NAND or NOR, so the counter has no self-correction and no reset. It starts wherever it powers up and steps through twelve states from any state of the sequence. From zero, for example, it counts 000000, 000001, 000011, 000111, 001111, 011111, 111111, 111110, 111100, 111000, 110000, 100000 and back to 000000 (``count[5]`` first).
+
+Gate-level simulation
+---------------------
+
+``tests/test_block_sim.py`` runs the netlist in Icarus Verilog with the cells' models from ``verilog/``, driven by ``tests/cases/block/block_tb.v``. The testbench clocks the block at 10 ns with a 16-bit LFSR pattern on ``shift_in`` and prints the ports 1 ns before every rising edge. Because the flops have no reset, the first six edges load a start state into the counter by forcing its feedback net, ``count_feedback``, and then release it. The tests check that:
+
+- ``shift_out`` is unknown for exactly twelve cycles and then equals ``shift_in`` of twelve cycles before, over 40 cycles,
+- the counter follows the sequence above from 000000, and goes on from 111000, which is in the middle of it,
+- a copy of the netlist with one stage replaced by a wire is told apart, because it delays by eleven.
+
+Flow
+----
+
+``make block`` runs ``python3 -m hatch_sizer.block run`` after the cells are built. It first assembles an OpenROAD-flow-scripts platform in ``build/platform/``, and then runs the flow with ``DESIGN_CONFIG=block/config.mk`` in the run folder ``build/block/``, with ``NUM_CORES`` from ``nproc`` and ``OR_SEED=5``. The platform is never committed. It holds these files:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - File
+     - From
+   * - ``config.mk``, ``tapcell.tcl``, ``pdn.tcl``
+     - ``block/platform/``
+   * - ``make_tracks.tcl``
+     - ``python3 -m hatch_sizer build``, which must equal the committed ``platform/make_tracks.tcl``
+   * - ``lef/hatch_site.lef``, ``lef/<cell>.lef``
+     - ``lef/``
+   * - ``gds/<cell>.gds``
+     - ``build/gds/``
+   * - ``lib/hatch_tt.lib``
+     - ``lib/``, the characterised typical corner
+   * - ``lef/sg13g2_tech.lef``, ``setRC.tcl``, ``fastroute.tcl``, ``sg13g2.lyt``, ``sg13g2.lyp``, ``sg13g2.map``, ``IHP_rcx_patterns.rules``
+     - the kit's platform in ``$FLOW_HOME/platforms/ihp-sg13g2``
+
+The die is 57.60 by 40.32 um and the core 48.00 by 26.88 um, eight rows of 100 sites, starting 4.80 um in from the left and two rows up from the bottom. The core edges lie on whole sites and rows, so the Metal2 tracks (0.24 um into every site) and the Metal1 rails line up with the cells.
+
+The library has no buffer, clock buffer, tie cell or fill cell yet, and the flow is told so in three places:
+
+- ``repair_design``, ``repair_timing`` and the port buffers stop at once on a library without a buffer (RSZ-0022), so ``block/no_buffers.tcl`` and the flow variables in ``block/config.mk`` leave them out. Every instance of the netlist is also set dont_touch in ``block/keep.tcl``, because the three flops share one function and a resizer could swap one for another.
+- ``clock_tree_synthesis`` stops without a clock buffer (RSZ-0110), so it is left out too, and ``clk`` is routed as one net from its pin to all eighteen flops.
+- A gap between two cells splits the NWell, and an island with no tie fails LU.a and floats in LVS. ``block/fill.tcl`` fills every gap of two sites or more with tap_1 after routing. A gap of one site can be left over, and there the 0.31 um NWell overhangs of the two cells overlap. ``filler_placement`` can't be used for this, because it stops on any gap that its masters can't fill exactly.
+
+After the flow, ``hatch_sizer.block`` checks that the routed DEF has every instance of the netlist with its own cell and nothing else but taps, writes the placed DEF ``3_place.def`` and runs the tie check on it.
+
+Taps
+----
+
+``block/platform/tapcell.tcl`` places tap_1 as an end cap at both ends of every row and in between at a distance of 36 um, in OpenROAD's checkerboard. Every rail between two rows then gets ties from both of them, and the two outer rails ties of their own row. The devices of a cell sit at most 1.40 um (PMOS) or 1.04 um (NMOS) from the ties across the row, because a tie straddles the rail, so LU.a and LU.b (20 um) allow ties up to 2 x sqrt(20^2 - 1.40^2) + 0.74 = 40.6 um apart along a rail. The 36 um leave room for the taps' snap to the site grid.
+
+``python3 -m hatch_sizer.ties DEF`` measures the placed block. It takes each cell's devices to fill its NMOS and PMOS bands from edge to edge, which errs long by the 0.11 um Activ margin at most. A band counts the ties of its own rail line only, that is of its own row and of the flipped row that shares the rail, n-ties for PMOS and p-ties for NMOS. It then finds the point of the band that is farthest from its nearest tie, exactly, and fails above 20 um, on a band with no tie, and on a DEF or LEF that it can't read. ``tests/cases/block/two_rows.def`` is the case checked by hand. Its inv_1 lies from x = 10.08 to 11.52 um in an N row with one tap at x = 0, and the flipped row above has a tap at 12.00 um. The NMOS corner at (11.52, 1.19) is sqrt((11.52 - 0.85)^2 + (1.19 - 0.15)^2) = 10.7206 um from the p-tie, and the script gives 10.721 um. The PMOS is 2.466 um from the tie of the row above, and without that tap it would be 10.7615 um from the tie at x = 0.
+
+Results
+-------
+
+These figures come from one run of ``python3 -m hatch_sizer.block run --cores 2`` (``make block`` on a machine with two cores), with ``OR_SEED=5``, ``lib/hatch_tt.lib`` and the cells as committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Die
+     - 57.60 by 40.32 um (2322 um2)
+   * - Core
+     - 48.00 by 26.88 um, eight rows of 100 sites
+   * - Logic cells
+     - 19: six each of tgff_1, acff_1 and acssff_1, one inv_1, 595 um2 or 46% of the core
+   * - tap_1 from ``tapcell.tcl``
+     - 21: 16 end caps and 5 between them
+   * - tap_1 as fill
+     - 189
+   * - Largest device-to-tie distance, placed block
+     - 17.685 um, PMOS of ``shift_05`` at (23.28, 15.25) um
+   * - Flow time on 2 cores
+     - 1209 s, of which detailed routing 1179 s
+   * - Flow time on 8 cores
+     - 505 s
+   * - ``routed`` check of ``signoff run``
+     - LVS matches all 434 devices, and the kit's DRC deck finds no violation
+
+The 8-core time is from a second run of the same files, whose placed and routed databases (``3_5_place_dp.odb`` and ``5_2_route.odb``) have the same SHA-1 as those of the 2-core run, and the figure below is the same from either. The ``routed`` check also lists the library's cells that are not drawn yet, whose layouts it can't find, and those items stay open until they are drawn.
+
+The routed views are ``build/block/results/ihp-sg13g2/hatch_block/base/6_final.odb`` and ``6_final.gds`` beside it, with ``6_final.def`` and the logs and reports of every step under ``build/block/``.
+
+.. figure:: img/block_routed.png
+   :width: 100%
+   :alt: The routed hatch_block, eight rows of flops with tap_1 columns at both ends and tap_1 fill
+
+   The routed block in the kit's layer colours: NWell, Activ, GatPoly, Metal1 to Metal5 with their vias, TopMetal1 and the block's pin labels. The two TopMetal1 straps over the end-cap columns carry VDD (left) and VSS (right). Generated by ``python3 -m hatch_sizer.block picture doc/img/block_routed.png`` from the ``6_final.gds`` of the run above.
+
+Known problems
+--------------
+
+The detailed router needs many passes for the D and CLK pins of acff_1 and acssff_1, and that is where the flow spends nearly all its time. Each of these pins lies on a Metal2 track that the cell's own Metal2 crosses just above and just below it, so a Via1 landing on the pin has little room:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 24 34
+
+   * - Cell
+     - Pin
+     - Metal2 track (um)
+     - Free Metal2 on the track (um)
+     - Room for the landing, less Mn.b on both sides (um)
+   * - acff_1
+     - CLK
+     - 2.16
+     - y = 1.150 to 2.135
+     - 0.565
+   * - acff_1
+     - D
+     - 3.12
+     - y = 1.150 to 2.180
+     - 0.610
+   * - acssff_1
+     - CLK
+     - 1.68
+     - y = 1.150 to 2.135
+     - 0.565
+   * - acssff_1
+     - D
+     - 2.64
+     - y = 1.150 to 2.180
+     - 0.610
+
+A landing that is 0.20 um wide needs 0.72 um of track to meet M2.d (0.144 um2). The router's first passes extend it along the track into the cell's Metal2 and leave shorts there, and only a pass much later finds a landing that jogs sideways onto the next track or is widened across it. Every violation left after the first passes was at one of these pins, and none was at tgff_1 or inv_1, whose input pins have at least 2.78 um of free Metal2 on their tracks. The flow ends with no violation, but only at the router's 23rd iteration, after four stubborn-tile passes that take one and a half to two and a half minutes each on 8 cores. To give the router room, the two flops' internal Metal2 would have to keep at least 1.14 um of each input pin's track free (0.72 um plus 0.21 um on both sides), or leave the pin's track altogether.
+
+Until the library has a buffer, a clock buffer and a fill cell, the block has no clock tree, no buffers at its ports and tap_1 as its fill, and gaps of one site stay empty. The timing of the block is not judged anywhere yet.
