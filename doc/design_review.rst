@@ -113,6 +113,41 @@ This table holds the failing cases found in the architecture of the library, and
      - None in the cells. The binding rows pass either way. The stretch rows miss by either measure, and the datasheets will give both figures.
      - ``signoff run`` spec, which prints the bounding-box figure, and its lvs figure CELL.area_um2, which is the boundary.
 
+Block findings (issue 5)
+------------------------
+
+These were found while placing and routing ``hatch_block`` (``doc/block.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 21
+     - Router access to the D and CLK pins of acff_1 and acssff_1. The cells' own horizontal Metal2 crosses each pin's Metal2 track just above and below the pin, which leaves 0.565 um (CLK) and 0.61 um (D) for a landing that needs 0.72 um for M2.d. Detailed routing needs 23 iterations there, and the flow takes about 20 minutes on 2 cores against the 5 allowed.
+     - serious
+     - None yet. The pins must keep at least 1.14 um of their Metal2 track free of the cell's own Metal2, which needs the two plans redrawn around the pins. Listed in ``signoff/pending`` (``plan:block:runtime``).
+     - The block flow in CI, which finishes with no violation, and its run time.
+   * - 22
+     - Power vias dropped onto the rails inside a cell short to the flops' own Metal2 lanes over their rails.
+     - serious
+     - ``pdn.tcl`` puts 0.30 um Metal1 follow-pins on the rails and TopMetal1 straps only over the tap_1 end caps, which hold no Metal2.
+     - ``signoff run`` routed, drc and lvs of the block, which pass.
+   * - 23
+     - Gaps between placed cells. The library has no fill cell yet, so each gap splits the NWell into an untied island (LU.a, and floating wells in lvs).
+     - serious
+     - ``block/fill.tcl`` places tap_1 in every gap of two sites or more after routing. One-site gaps stay empty, where the cells' NWell overhangs overlap.
+     - ``signoff run`` routed, which passes.
+   * - 24
+     - ``global_connect`` skips instances marked dont_touch, which left the cells' supply pins unconnected.
+     - moderate
+     - ``block/keep.tcl`` connects the supplies first and marks the flops dont_touch afterwards.
+     - ``signoff run`` routed lvs, 434 devices match.
+
 Second review of the plan (issue 7)
 -----------------------------------
 
