@@ -26,10 +26,7 @@ cp "$benches/corner_$corner.sp" "$run/corner.sp"
 
 status=0
 (cd "$run" && PDK=ihp-sg13g2 ngspice -b "$deck" > ngspice.log 2>&1) || status=$?
-grep -E '^[A-Za-z0-9_]+ = ' "$run/ngspice.log" > "$run/figures.txt" || true
-
 echo "# run folder $run"
-cat "$run/figures.txt"
 
 # every figure must be a number, and nothing may have failed
 number='^[A-Za-z0-9_]+ = -?[0-9.]+([eE][-+]?[0-9]+)?$'
@@ -41,7 +38,7 @@ if grep -Eiq '^error|failed!' "$run/ngspice.log"; then
   grep -Ei '^error|failed!' "$run/ngspice.log" >&2
   exit 1
 fi
-if ! test -s "$run/figures.txt"; then
+if ! grep -E '^[A-Za-z0-9_]+ = ' "$run/ngspice.log" > "$run/figures.txt"; then
   echo "no figures printed" >&2
   exit 1
 fi
@@ -50,3 +47,4 @@ if grep -Evq "$number" "$run/figures.txt"; then
   grep -Ev "$number" "$run/figures.txt" >&2
   exit 1
 fi
+cat "$run/figures.txt"

@@ -81,15 +81,15 @@ Each deck is run by ``benches/run_deck.sh DECK CORNER [FOLDER]``. The script mak
      - 125
      - in ``acff_mismatch_write.sp``
 
-The figures below come from these commands, run from the repository root, each as its own process:
+The figures below come from these commands, run from the repository root, each as its own process and each in a fresh run folder:
 
 .. code-block:: sh
 
-   benches/run_deck.sh acff_1_write.sp tt /tmp/i7/final/write_tt
-   benches/run_deck.sh acff_1_write.sp ss /tmp/i7/final/write_ss
-   benches/run_deck.sh acff_slow_fall.sp tt /tmp/i7/final/slow_fall_tt
-   benches/run_deck.sh acff_slow_fall.sp ss /tmp/i7/final/slow_fall_ss
-   benches/run_deck.sh acff_mismatch_write.sp ss /tmp/i7/final/mismatch_ss
+   benches/run_deck.sh acff_1_write.sp tt
+   benches/run_deck.sh acff_1_write.sp ss
+   benches/run_deck.sh acff_slow_fall.sp tt
+   benches/run_deck.sh acff_slow_fall.sp ss
+   benches/run_deck.sh acff_mismatch_write.sp ss
 
 Writing both values
 -------------------
