@@ -2,7 +2,7 @@
 
 hatch-sizer sizes and lays out single-phase, low-clock-power flip-flops for IHP SG13G2 on our own 3.36 um row (`HatchSite`, 0.48 by 3.36 um, against the kit's 3.78 um). Each cell is a hand-written CDL template and a Python layout plan. The generator turns the plan and the cell's size vector into a Magic Tcl script, Magic draws the cell with the kit's technology, a KLayout step adds the pSD band, and the LEF is read back from the GDS. The cells are judged by `signoff`.
 
-The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original, and the three flops write and hold after extraction, over mismatch at tt and ss. Their Liberty at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. Everything not built yet is listed in `signoff/pending`.
+The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original, and the three flops write and hold after extraction, over mismatch at tt and ss. Their Liberty at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check, though its flow is still slow (about 20 minutes on 2 cores, see `doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -10,10 +10,10 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python package in `.venv`, builds every drawn cell from its committed sizes under `build/`, extracts and characterises them at tt and ss, writes the Liberty and Verilog views, and runs `signoff run signoff/hatch.toml` |
+| `make` | installs the Python package in `.venv`, builds every drawn cell from its committed sizes under `build/`, extracts and characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the test block, and runs `signoff run signoff/hatch.toml` |
 | `make test` | the same install, build and characterisation, the unit tests and the whole sign-off run, then prints the open items; `.ci/run` calls it |
 
-The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2`. The Python packages (numpy, scipy, ortools, networkx, jinja2, liberty-parser, klayout and pytest) come from PyPI through `pyproject.toml`.
+The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `openroad`, `yosys`, `iverilog`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2` and `FLOW_HOME` holding OpenROAD-flow-scripts. The Python packages (numpy, scipy, ortools, networkx, jinja2, liberty-parser, klayout and pytest) come from PyPI through `pyproject.toml`.
 
 ## Sign-off
 
@@ -27,6 +27,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|
 | `make cells CELLS=inv_1` | `build/cdl`, `build/tcl`, `build/gds` and `build/lef` for one cell |
 | `make views` | rebuilds and copies the generated Tcl, CDL, LEF and `platform/make_tracks.tcl` over the committed ones |
+| `make block` | places and routes `hatch_block` in `build/block/` with OpenROAD-flow-scripts |
 | `make libs` | extraction, characterisation and `build/lib/hatch_tt.lib`, `build/lib/hatch_ss.lib`, `build/verilog/*.v` |
 | `make libviews` | the same, copied over `lib/` and `verilog/` |
 | `make picture` | redraws `doc/img/row_inv_1_tap_1.png` from the built GDS |
@@ -40,6 +41,7 @@ The committed generated files (`cells/<cell>/<cell>.tcl`, `cells/<cell>/<cell>.c
 - `doc/template.rst`: the row template and the values that pass.
 - `doc/flops.rst`: the three flops, their write check, layout figures and transistor counts.
 - `doc/characterisation.rst`: how the Liberty is measured, and its main figures.
+- `doc/block.rst`: the test block, its flow and what it found.
 - `doc/loop.rst`: the validity rules of the sizing loop, which is not written yet.
 - `doc/study/issue7_cases.rst`: schematic runs on a slow falling clock and on mismatch.
 - `doc/design_review.rst`: the review table of the architecture and of later changes to it.
