@@ -12,11 +12,10 @@ import time
 from pathlib import Path
 
 import klayout.db as kdb
-import klayout.lay as lay
 
 from hatch_sizer import ties
 from hatch_sizer.build import ROOT, WELLTAPS
-from hatch_sizer.picture import layer_properties
+from hatch_sizer.picture import kit_view
 
 CELLS = ["tap_1", "inv_1", "tgff_1", "acff_1", "acssff_1"]
 FLOPS = ["tgff_1", "acff_1", "acssff_1"]
@@ -222,19 +221,7 @@ def picture(gds: Path, out: Path, width_px: int = 1200) -> None:
     if top is None or top.name != DESIGN:
         raise BlockError(f"{gds} has no top cell {DESIGN}")
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#000000")
-    for style in ("grid-style0", "grid-style1", "grid-style2"):
-        view.set_config(style, "invisible")
-    view.show_layout(layout, False)
-    view.active_cellview().cell_name = DESIGN
-    view.load_layer_props(str(layer_properties()))
-    view.max_hier()
-    iterator = view.begin_layers()
-    while not iterator.at_end():
-        node = iterator.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
-        iterator.next()
+    view = kit_view(layout, DESIGN, SHOWN)
 
     box = top.dbbox().enlarged(MARGIN_UM, MARGIN_UM)
     height_px = round(width_px * box.height() / box.width())

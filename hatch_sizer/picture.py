@@ -99,25 +99,34 @@ def label(text: str, x: float, y: float, align: kdb.HAlign) -> kdb.DText:
     return shape
 
 
-def draw(layout: kdb.Layout, out: Path, width_px: int = IMAGE_WIDTH) -> None:
+def kit_view(layout: kdb.Layout, top: str, shown: set[tuple[int, int]]) -> lay.LayoutView:
+    """A headless view of top in the kit's layer colours, showing only the layers in shown."""
     view = lay.LayoutView()
     view.set_config("background-color", BACKGROUND)
-    view.set_config("default-font-size", "2")
     # no grid, but keep its scale bar
     for style in ("grid-style0", "grid-style1", "grid-style2"):
         view.set_config(style, "invisible")
     view.show_layout(layout, False)
-    view.active_cellview().cell_name = TOP
+    view.active_cellview().cell_name = top
     view.load_layer_props(str(layer_properties()))
     view.max_hier()
-
-    # kit styles for every layer but the boundary, which is dashed and thin in the kit's file
     iterator = view.begin_layers()
     while not iterator.at_end():
         node = iterator.current()
-        source = (node.source_layer, node.source_datatype)
-        node.visible = source in SHOWN
-        if source == BOUNDARY:
+        node.visible = (node.source_layer, node.source_datatype) in shown
+        iterator.next()
+    return view
+
+
+def draw(layout: kdb.Layout, out: Path, width_px: int = IMAGE_WIDTH) -> None:
+    view = kit_view(layout, TOP, SHOWN)
+    view.set_config("default-font-size", "2")
+
+    # the boundary is dashed and thin in the kit's file
+    iterator = view.begin_layers()
+    while not iterator.at_end():
+        node = iterator.current()
+        if (node.source_layer, node.source_datatype) == BOUNDARY:
             node.line_style = 0
             node.width = 3
             node.frame_color = FOREGROUND
