@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,10 +40,16 @@ class Corner:
     temp: float
 
 
-CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.20, 25),
-    "ss": Corner("ss", "mos_ss", 1.08, 125),
-}
+def specification_corners(limits: Path = ROOT / "signoff" / "hatch.limits.toml") -> dict[str, Corner]:
+    """The corners of the locked specification, with the kit's MOS library of each process."""
+    found = {entry["name"]: Corner(entry["name"], f"mos_{entry['process']}", float(entry["vdd"]), float(entry["temp"]))
+             for entry in tomllib.loads(limits.read_text()).get("corner", [])}
+    if not found:
+        raise SimError(f"{limits} names no corner")
+    return found
+
+
+CORNERS = specification_corners()
 
 
 def corner(name: str) -> Corner:

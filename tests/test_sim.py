@@ -111,3 +111,12 @@ def test_include_turns_kit_devices_into_instances():
 def test_unknown_corner_fails():
     with pytest.raises(SimError, match="unknown corner 'ff'"):
         sim.corner("ff")
+
+
+def test_corners_come_from_the_specification(tmp_path):
+    assert {name: (c.library, c.vdd, c.temp) for name, c in sim.CORNERS.items()} == {
+        "tt": ("mos_tt", 1.2, 25.0), "ss": ("mos_ss", 1.08, 125.0)}
+    empty = tmp_path / "empty.limits.toml"
+    empty.write_text('kind = "cells"\n')
+    with pytest.raises(sim.SimError, match="names no corner"):
+        sim.specification_corners(empty)
