@@ -130,8 +130,8 @@ These were found while placing and routing ``hatch_block`` (``doc/block.rst``).
    * - 21
      - Router access to the D and CLK pins of acff_1 and acssff_1. The cells' own horizontal Metal2 crosses each pin's Metal2 track just above and below the pin, which leaves 0.565 um (CLK) and 0.61 um (D) for a landing that needs 0.72 um for M2.d. Detailed routing needs 23 iterations there, and the flow takes about 20 minutes on 2 cores against the 5 allowed.
      - serious
-     - None yet. The pins must keep at least 1.14 um of their Metal2 track free of the cell's own Metal2, which needs the two plans redrawn around the pins. Listed in ``signoff/pending`` (``plan:block:runtime``).
-     - The block flow in CI, which finishes with no violation, and its run time.
+     - The LEF writer now gives a pin all Metal1 and Metal2 of its net joined through Via1, so CLK's own Metal2 above the pin is a landing and no longer an obstruction (1.485 um of free track). D has a Metal2 landing of its own across the pin, 0.74 by 0.20 um, over M2.d. The generator measures the landing on every pin of every cell and refuses a cell without one (``hatch_sizer.layout.lef.pins_without_access``). This adds 0.20 fF to the D pin of acff_1 and acssff_1.
+     - ``tests/test_access.py``, which also holds the LEFs of d0c883c to the figures of this row; the block flow in CI (row 25).
    * - 22
      - Power vias dropped onto the rails inside a cell short to the flops' own Metal2 lanes over their rails.
      - serious
@@ -147,6 +147,11 @@ These were found while placing and routing ``hatch_block`` (``doc/block.rst``).
      - moderate
      - ``block/keep.tcl`` connects the supplies first and marks the flops dont_touch afterwards.
      - ``signoff run`` routed lvs, 434 devices match.
+   * - 25
+     - Router's Via2 beside acssff_1's CLK pin. With the landings of row 21 in place, the detailed router still left shorts and spacing faults at every acssff_1 for 5 iterations and more: its Via2 pads on Metal2 are 0.21 um wide (kit's OpenROAD technology LEF), and the strap of mb stood 0.31 um from the CLK track, 5 nm short of Mn.b beside such a pad.
+     - serious
+     - The straps of mb and ma in acssff_1 move 5 nm left (``VIA2_PITCH`` in ``hatch_sizer/layout/acwiring.py``). The pin-access measure also asks that a Via2 pad on the landing's crossing keeps Mn.b from other nets' Metal2, and refuses the old acssff_1.
+     - ``tests/test_access.py``; the block flow in CI, whose detailed routing ends with no violation after its second iteration.
 
 Second review of the plan (issue 7)
 -----------------------------------

@@ -86,5 +86,9 @@ def build_cell(cell: Cell, build: Path) -> dict:
 
     directions = {pin.net: pin.direction for pin in plan.pins}
     text = lef.cell_lef(gds, cell.name, drawing.width, directions, welltap=cell.name in WELLTAPS)
+    # neither drc nor lvs sees a pin that the router can't land on, and the block's router stalls there
+    short = lef.pins_without_access(text, drawing.width)
+    if short:
+        raise BuildError(f"{cell.name}: no Metal2 landing for pin {', '.join(short)}")
     tcl.write_atomic(build / "lef" / f"{cell.name}.lef", text)
     return {"cell": cell.name, "width_um": drawing.width, "gds": str(gds)}

@@ -15,6 +15,8 @@ MACRO acff_1
       LAYER Metal1 ;
         RECT 2.875 1.37 2.975 1.63 ;
         RECT 2.975 1.355 3.265 1.825 ;
+      LAYER Metal2 ;
+        RECT 2.75 1.58 3.49 1.78 ;
     END
   END D
   PIN CLK
@@ -25,6 +27,13 @@ MACRO acff_1
         RECT 2.015 1.355 2.305 1.825 ;
         RECT 2.015 2.175 2.305 2.385 ;
         RECT 2.08 1.825 2.24 2.175 ;
+        RECT 4.695 1.355 4.905 1.645 ;
+        RECT 4.905 1.37 4.925 1.63 ;
+        RECT 4.925 1.42 5.23 1.58 ;
+      LAYER Metal2 ;
+        RECT 2.06 2.135 2.26 2.59 ;
+        RECT 2.06 2.59 4.7 2.79 ;
+        RECT 4.7 1.355 4.9 2.79 ;
     END
   END CLK
   PIN Q
@@ -105,9 +114,6 @@ MACRO acff_1
       RECT 4.665 0.5 4.825 0.97 ;
       RECT 4.665 0.97 7.795 1.13 ;
       RECT 4.665 2.6 4.825 2.86 ;
-      RECT 4.695 1.355 4.905 1.645 ;
-      RECT 4.905 1.37 4.925 1.63 ;
-      RECT 4.925 1.42 5.23 1.58 ;
       RECT 5.11 0.525 5.4 0.735 ;
       RECT 5.11 2.625 5.4 2.835 ;
       RECT 5.175 0.33 5.335 0.525 ;
@@ -156,11 +162,8 @@ MACRO acff_1
       RECT 1.31 3.055 6.25 3.255 ;
       RECT 1.72 0.95 3.78 1.15 ;
       RECT 1.775 0.53 4.145 0.73 ;
-      RECT 2.06 2.135 2.26 2.59 ;
-      RECT 2.06 2.59 4.7 2.79 ;
       RECT 2.47 2.18 4.265 2.38 ;
       RECT 4.265 1.355 4.465 2.38 ;
-      RECT 4.7 1.355 4.9 2.79 ;
       RECT 5.11 0.53 5.4 0.73 ;
       RECT 5.11 2.63 5.4 2.83 ;
       RECT 5.155 0.105 5.355 0.53 ;

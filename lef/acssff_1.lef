@@ -14,6 +14,8 @@ MACRO acssff_1
     PORT
       LAYER Metal1 ;
         RECT 2.495 1.355 2.785 1.825 ;
+      LAYER Metal2 ;
+        RECT 2.27 1.58 3.01 1.78 ;
     END
   END D
   PIN CLK
@@ -24,6 +26,14 @@ MACRO acssff_1
         RECT 1.535 1.355 1.825 1.825 ;
         RECT 1.535 2.175 1.825 2.385 ;
         RECT 1.6 1.825 1.76 2.175 ;
+        RECT 4.53 1.355 4.74 1.645 ;
+        RECT 4.74 1.42 5.02 1.58 ;
+      LAYER Metal2 ;
+        RECT 1.58 2.135 1.78 2.59 ;
+        RECT 1.58 2.59 4.49 2.79 ;
+        RECT 4.49 2.18 4.535 2.79 ;
+        RECT 4.535 1.355 4.735 2.38 ;
+        RECT 4.535 2.38 4.69 2.79 ;
     END
   END CLK
   PIN Q
@@ -66,23 +76,25 @@ MACRO acssff_1
     LAYER Metal1 ;
       RECT 0.155 1.355 0.365 1.645 ;
       RECT 0.365 1.42 0.595 1.58 ;
-      RECT 0.625 0.525 0.915 0.735 ;
-      RECT 0.625 2.625 0.915 2.835 ;
-      RECT 0.69 0.33 0.85 0.525 ;
+      RECT 0.62 0.525 0.91 0.735 ;
+      RECT 0.62 2.625 0.91 2.835 ;
+      RECT 0.685 0.33 0.845 0.5 ;
+      RECT 0.685 0.5 0.85 0.525 ;
+      RECT 0.685 2.835 0.85 2.86 ;
+      RECT 0.685 2.86 0.845 3.03 ;
       RECT 0.69 0.735 0.85 0.76 ;
       RECT 0.69 2.6 0.85 2.625 ;
-      RECT 0.69 2.835 0.85 3.03 ;
-      RECT 1.01 0.97 1.58 1.13 ;
+      RECT 1.01 0.97 1.575 1.13 ;
       RECT 1.01 1.13 1.17 1.63 ;
-      RECT 1.125 0.525 1.33 0.735 ;
-      RECT 1.125 2.625 1.33 2.835 ;
-      RECT 1.19 0.33 1.35 0.5 ;
-      RECT 1.19 0.5 1.49 0.525 ;
-      RECT 1.19 2.835 1.49 2.86 ;
-      RECT 1.19 2.86 1.35 3.03 ;
+      RECT 1.12 0.525 1.33 0.735 ;
+      RECT 1.12 2.625 1.33 2.835 ;
+      RECT 1.185 0.33 1.345 0.5 ;
+      RECT 1.185 0.5 1.49 0.525 ;
+      RECT 1.185 2.835 1.49 2.86 ;
+      RECT 1.185 2.86 1.345 3.03 ;
       RECT 1.33 0.525 1.49 0.76 ;
       RECT 1.33 2.6 1.49 2.835 ;
-      RECT 1.58 0.945 1.87 1.155 ;
+      RECT 1.575 0.945 1.865 1.155 ;
       RECT 1.775 0.525 2.065 0.735 ;
       RECT 1.84 0.33 2 0.525 ;
       RECT 1.84 0.735 2 0.76 ;
@@ -110,8 +122,6 @@ MACRO acssff_1
       RECT 4.455 0.5 4.615 0.97 ;
       RECT 4.455 0.97 7.855 1.13 ;
       RECT 4.455 2.6 4.615 2.86 ;
-      RECT 4.53 1.355 4.74 1.645 ;
-      RECT 4.74 1.42 5.02 1.58 ;
       RECT 4.9 0.525 5.19 0.735 ;
       RECT 4.9 2.625 5.19 2.835 ;
       RECT 4.965 0.33 5.125 0.525 ;
@@ -150,21 +160,16 @@ MACRO acssff_1
     LAYER Metal2 ;
       RECT 0.16 0.105 4.945 0.305 ;
       RECT 0.16 0.305 0.36 1.645 ;
-      RECT 0.625 0.53 0.915 0.73 ;
-      RECT 0.625 2.63 0.915 2.83 ;
-      RECT 0.67 0.73 0.87 2.63 ;
-      RECT 1.125 0.53 1.415 0.73 ;
-      RECT 1.17 0.73 1.37 3.055 ;
-      RECT 1.17 3.055 6.04 3.255 ;
-      RECT 1.58 0.95 3.595 1.15 ;
-      RECT 1.58 2.135 1.78 2.59 ;
-      RECT 1.58 2.59 4.49 2.79 ;
+      RECT 0.62 0.53 0.91 0.73 ;
+      RECT 0.62 2.63 0.91 2.83 ;
+      RECT 0.665 0.73 0.865 2.63 ;
+      RECT 1.12 0.53 1.41 0.73 ;
+      RECT 1.165 0.73 1.365 3.055 ;
+      RECT 1.165 3.055 6.04 3.255 ;
+      RECT 1.575 0.95 3.595 1.15 ;
       RECT 1.775 0.53 3.96 0.73 ;
       RECT 2.285 2.18 4.08 2.38 ;
       RECT 4.08 1.355 4.28 2.38 ;
-      RECT 4.49 2.18 4.535 2.79 ;
-      RECT 4.535 1.355 4.735 2.38 ;
-      RECT 4.535 2.38 4.69 2.79 ;
       RECT 4.9 0.53 5.19 0.73 ;
       RECT 4.9 2.63 5.19 2.83 ;
       RECT 4.945 0.105 5.145 0.53 ;

@@ -369,6 +369,8 @@ box values 2.015 2.175 2.305 2.385
 paint metal1
 box values 4.695 1.355 4.905 1.645
 paint metal1
+box values 3.015 1.535 3.225 1.825
+paint metal1
 box values 1.775 0.525 2.065 0.735
 paint metal1
 box values 3.895 0.485 4.105 0.775
@@ -420,6 +422,8 @@ box values 2.06 2.59 4.9 2.79
 paint metal2
 box values 4.7 1.4 4.9 2.79
 paint metal2
+box values 2.75 1.58 3.49 1.78
+paint metal2
 box values 1.82 0.53 4.1 0.73
 paint metal2
 box values 0.625 0.53 0.915 0.73
@@ -461,6 +465,8 @@ paint metal2
 box values 2.06 2.135 2.26 2.425
 paint metal2
 box values 4.7 1.355 4.9 1.645
+paint metal2
+box values 2.975 1.58 3.265 1.78
 paint metal2
 box values 1.775 0.53 2.065 0.73
 paint metal2
@@ -597,6 +603,8 @@ paint via1
 box values 2.06 2.18 2.26 2.38
 paint via1
 box values 4.7 1.4 4.9 1.6
+paint via1
+box values 3.02 1.58 3.22 1.78
 paint via1
 box values 1.82 0.53 2.02 0.73
 paint via1

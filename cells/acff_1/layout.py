@@ -2,7 +2,7 @@
 
 from hatch_sizer.layout.acwiring import (
     N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, CLOCK_LANE, VSS_LANE, VDD_LANE, N_STRETCH,
-    M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, metal2_strap, sizes_by_group,
+    M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, D_LANDING, metal2_strap, sizes_by_group,
 )
 from hatch_sizer.layout.plan import Plan
 from hatch_sizer.template import m1_track, m2_track
@@ -120,9 +120,13 @@ def plan(sizes: dict) -> Plan:
     p.via("CLK", clock_turn, PAD, m1="v")
     p.wire("metal1", "CLK", [(clock_turn, PAD), (pass_b.centre + 0.15, PAD)])  # over the gate, for M1.d
 
-    # D, flush with the left edge of the gate contact's Metal1
+    # D, flush with the left edge of the gate contact's Metal1, with its own Metal2 landing across the
+    # pin, as long as M2.d asks: the router's Via1 merges with it, where the cell's Metal2 above and
+    # below leaves less than a landing on the pin's track
     p.wire("metal1", "D", [(buffer_d.contact + 0.05, PAD), (data_pin, PAD)], width=0.26)
     p.wire("metal1", "D", [(data_pin, PAD), (data_pin, m1_track(4))], width=0.29)
+    p.via("D", data_pin, m1_track(4), m1="v", m2="h")
+    p.wire("metal2", "D", [(data_pin - D_LANDING, m1_track(4)), (data_pin + D_LANDING, m1_track(4))])
 
     # sb
     x = end_a.centre

@@ -281,9 +281,9 @@ box values 7.855 1.37 8.015 1.63
 paint metal1
 box values 8.435 1.37 8.595 1.63
 paint metal1
-box values 0.69 0.33 0.85 0.71
+box values 0.685 0.33 0.845 0.71
 paint metal1
-box values 0.69 2.65 0.85 3.03
+box values 0.685 2.65 0.845 3.03
 paint metal1
 box values 4.965 0.33 5.125 0.71
 paint metal1
@@ -301,9 +301,9 @@ box values 7.445 0.33 7.605 0.71
 paint metal1
 box values 7.445 2.65 7.605 3.03
 paint metal1
-box values 1.19 0.33 1.35 0.71
+box values 1.185 0.33 1.345 0.71
 paint metal1
-box values 1.19 2.65 1.35 3.03
+box values 1.185 2.65 1.345 3.03
 paint metal1
 box values 3.37 0.55 3.53 2.81
 paint metal1
@@ -325,7 +325,7 @@ box values 5.86 1.42 6.22 1.58
 paint metal1
 box values 1.01 0.97 1.17 1.58
 paint metal1
-box values 1.01 0.97 1.805 1.13
+box values 1.01 0.97 1.8 1.13
 paint metal1
 box values 3.37 2.65 4.615 2.81
 paint metal1
@@ -363,9 +363,9 @@ box values 7.855 0.97 8.015 1.58
 paint metal1
 box values 8.75 0.735 8.985 0.945
 paint metal1
-box values 0.625 0.525 0.915 0.735
+box values 0.62 0.525 0.91 0.735
 paint metal1
-box values 0.625 2.625 0.915 2.835
+box values 0.62 2.625 0.91 2.835
 paint metal1
 box values 4.9 0.525 5.19 0.735
 paint metal1
@@ -383,15 +383,15 @@ box values 7.38 0.525 7.67 0.735
 paint metal1
 box values 7.38 2.625 7.67 2.835
 paint metal1
-box values 1.125 0.525 1.415 0.735
+box values 1.12 0.525 1.41 0.735
 paint metal1
-box values 1.125 2.625 1.415 2.835
+box values 1.12 2.625 1.41 2.835
 paint metal1
 box values 0.155 1.355 0.365 1.645
 paint metal1
 box values 6.035 1.355 6.245 1.645
 paint metal1
-box values 1.58 0.945 1.87 1.155
+box values 1.575 0.945 1.865 1.155
 paint metal1
 box values 3.345 0.905 3.555 1.195
 paint metal1
@@ -402,6 +402,8 @@ paint metal1
 box values 1.535 2.175 1.825 2.385
 paint metal1
 box values 4.53 1.355 4.74 1.645
+paint metal1
+box values 2.535 1.535 2.745 1.825
 paint metal1
 box values 1.775 0.525 2.065 0.735
 paint metal1
@@ -418,7 +420,7 @@ paint metal1
 box values 8.735 0.735 9.025 0.945
 paint metal1
 # metal2
-box values 0.67 0.53 0.87 2.83
+box values 0.665 0.53 0.865 2.83
 paint metal2
 box values 4.945 0.53 5.145 2.83
 paint metal2
@@ -428,7 +430,7 @@ box values 6.915 0.53 7.115 2.83
 paint metal2
 box values 7.425 0.53 7.625 2.83
 paint metal2
-box values 1.17 0.53 1.37 2.83
+box values 1.165 0.53 1.365 2.83
 paint metal2
 box values 0.16 0.105 0.36 1.6
 paint metal2
@@ -436,13 +438,13 @@ box values 0.16 0.105 5.145 0.305
 paint metal2
 box values 4.945 0.105 5.145 0.73
 paint metal2
-box values 1.17 2.63 1.37 3.255
+box values 1.165 2.63 1.365 3.255
 paint metal2
-box values 1.17 3.055 6.24 3.255
+box values 1.165 3.055 6.24 3.255
 paint metal2
 box values 6.04 1.4 6.24 3.255
 paint metal2
-box values 1.625 0.95 3.55 1.15
+box values 1.62 0.95 3.55 1.15
 paint metal2
 box values 2.33 2.18 4.28 2.38
 paint metal2
@@ -458,11 +460,13 @@ box values 4.49 2.18 4.735 2.38
 paint metal2
 box values 4.535 1.4 4.735 2.38
 paint metal2
+box values 2.27 1.58 3.01 1.78
+paint metal2
 box values 1.82 0.53 3.915 0.73
 paint metal2
-box values 0.625 0.53 0.915 0.73
+box values 0.62 0.53 0.91 0.73
 paint metal2
-box values 0.625 2.63 0.915 2.83
+box values 0.62 2.63 0.91 2.83
 paint metal2
 box values 4.9 0.53 5.19 0.73
 paint metal2
@@ -480,15 +484,15 @@ box values 7.38 0.53 7.67 0.73
 paint metal2
 box values 7.38 2.63 7.67 2.83
 paint metal2
-box values 1.125 0.53 1.415 0.73
+box values 1.12 0.53 1.41 0.73
 paint metal2
-box values 1.17 2.585 1.37 2.875
+box values 1.165 2.585 1.365 2.875
 paint metal2
 box values 0.16 1.355 0.36 1.645
 paint metal2
 box values 6.04 1.355 6.24 1.645
 paint metal2
-box values 1.58 0.95 1.87 1.15
+box values 1.575 0.95 1.865 1.15
 paint metal2
 box values 3.305 0.95 3.595 1.15
 paint metal2
@@ -499,6 +503,8 @@ paint metal2
 box values 1.58 2.135 1.78 2.425
 paint metal2
 box values 4.535 1.355 4.735 1.645
+paint metal2
+box values 2.495 1.58 2.785 1.78
 paint metal2
 box values 1.775 0.53 2.065 0.73
 paint metal2
@@ -600,9 +606,9 @@ paint pc
 box values 8.435 1.42 8.595 1.58
 paint pc
 # via1
-box values 0.67 0.53 0.87 0.73
+box values 0.665 0.53 0.865 0.73
 paint via1
-box values 0.67 2.63 0.87 2.83
+box values 0.665 2.63 0.865 2.83
 paint via1
 box values 4.945 0.53 5.145 0.73
 paint via1
@@ -620,15 +626,15 @@ box values 7.425 0.53 7.625 0.73
 paint via1
 box values 7.425 2.63 7.625 2.83
 paint via1
-box values 1.17 0.53 1.37 0.73
+box values 1.165 0.53 1.365 0.73
 paint via1
-box values 1.17 2.63 1.37 2.83
+box values 1.165 2.63 1.365 2.83
 paint via1
 box values 0.16 1.4 0.36 1.6
 paint via1
 box values 6.04 1.4 6.24 1.6
 paint via1
-box values 1.625 0.95 1.825 1.15
+box values 1.62 0.95 1.82 1.15
 paint via1
 box values 3.35 0.95 3.55 1.15
 paint via1
@@ -639,6 +645,8 @@ paint via1
 box values 1.58 2.18 1.78 2.38
 paint via1
 box values 4.535 1.4 4.735 1.6
+paint via1
+box values 2.54 1.58 2.74 1.78
 paint via1
 box values 1.82 0.53 2.02 0.73
 paint via1

@@ -2,7 +2,7 @@
 
 from hatch_sizer.layout.acwiring import (
     N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, CLOCK_LANE, VSS_LANE, VDD_LANE, N_STRETCH,
-    M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, PIN_CLEAR, M2_PITCH, metal2_strap,
+    M1_CLEAR, M2_CLEAR, STRAP_PITCH, PAD_PITCH, PIN_CLEAR, M2_PITCH, VIA2_PITCH, D_LANDING, metal2_strap,
     sizes_by_group,
 )
 from hatch_sizer.layout.plan import Plan
@@ -61,7 +61,8 @@ def plan(sizes: dict) -> Plan:
     clock_pin = m2_track(3)
     data_pin = m2_track(5)
     output_pin = m2_track(18)
-    mb_strap = clock_pin - M2_PITCH
+    mb_strap = clock_pin - VIA2_PITCH
+    ma_strap = node_ma.centre - (VIA2_PITCH - M2_PITCH)  # Mn.b from the pad of mb's strap
     d1_jog = data_pin - PIN_CLEAR
     sb_turn = node_d2.centre + M1_CLEAR
     d1_turn = sb_turn + M1_CLEAR
@@ -88,9 +89,9 @@ def plan(sizes: dict) -> Plan:
     # series nodes
 
     # n to p joins
-    # The strap of mb stands left of its column to keep clear of the CLK pin, and the one of d1
-    # steps round the D pin.
-    for net, x in (("ma", node_ma.centre), ("m", node_m.centre), ("mba", node_mba.centre),
+    # The strap of mb stands left of its column to keep clear of the CLK pin, with room for the router's
+    # Via2 on the pin's track, and the one of ma moves with it. The one of d1 steps round the D pin.
+    for net, x in (("ma", ma_strap), ("m", node_m.centre), ("mba", node_mba.centre),
                    ("s", node_s.centre), ("sb", node_sb.centre)):
         metal2_strap(p, net, x)
     metal2_strap(p, "mb", mb_strap, top="v")  # narrow top pad beside the drop of CLK
@@ -137,8 +138,11 @@ def plan(sizes: dict) -> Plan:
     p.via("CLK", clock_via, PAD, m1="v")
     p.wire("metal1", "CLK", [(clock_via, PAD), (pass_b.centre + 0.15, PAD)])  # over the gate for M1.d
 
-    # D
+    # D, with its own Metal2 landing across the pin, as long as M2.d asks: the router's Via1 merges
+    # with it, where the cell's Metal2 above and below leaves less than a landing on the pin's track
     p.wire("metal1", "D", [(data_pin, PAD), (data_pin, m1_track(4))], width=0.29)
+    p.via("D", data_pin, m1_track(4), m1="v", m2="h")
+    p.wire("metal2", "D", [(data_pin - D_LANDING, m1_track(4)), (data_pin + D_LANDING, m1_track(4))])
 
     # sb
     x = end_a.centre

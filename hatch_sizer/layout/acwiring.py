@@ -26,6 +26,8 @@ STRAP_PITCH = 0.34  # a gate contact's Metal1 beside a strap
 PAD_PITCH = 0.48  # two gate contacts, Gat.b apart
 PIN_CLEAR = 0.405  # a 0.16 um strap beside a pin's Metal1
 M2_PITCH = 0.41  # two 0.20 um Metal2 shapes, such as a strap and the router's landing pad on a pin
+VIA2_PITCH = 0.415  # a 0.20 um Metal2 strap beside a pin's track, where the router's Via2 pad is 0.21 um wide
+D_LANDING = 0.27  # half the centre line of D's Metal2 landing: 0.74 by 0.20 um, over M2.d (0.144 um2)
 
 
 def sizes_by_group(sizes: dict) -> dict[str, dict]:

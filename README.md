@@ -2,7 +2,7 @@
 
 hatch-sizer sizes and lays out single-phase, low-clock-power flip-flops for IHP SG13G2 on our own 3.36 um row (`HatchSite`, 0.48 by 3.36 um, against the kit's 3.78 um). Each cell is a hand-written CDL template and a Python layout plan. The generator turns the plan and the cell's size vector into a Magic Tcl script, Magic draws the cell with the kit's technology, a KLayout step adds the pSD band, and the LEF is read back from the GDS. The cells are judged by `signoff`.
 
-The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original, and the three flops write and hold after extraction, over mismatch at tt and ss. Their Liberty at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check, though its flow is still slow (about 20 minutes on 2 cores, see `doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
+The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original, and the three flops write and hold after extraction, over mismatch at tt and ss. Their Liberty at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check; its flow takes about 70 s on 2 cores (`doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
