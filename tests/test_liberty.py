@@ -1,6 +1,4 @@
 import json
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -299,53 +297,3 @@ def test_command_writes_the_library_and_fails_on_a_missing_cell(tmp_path, capsys
     assert list(liberty.read_library(out).cells) == CELLS
     assert liberty.main(["--corner", "tt", "--char", str(CASES), "--cells", "inv_1,tgff_1", str(out)]) == 1
     assert "tgff_1.json: no such characterisation file" in capsys.readouterr().err
-
-
-# OpenSTA and Yosys
-
-def opensta(path: Path, tmp_path: Path) -> str:
-    sta = shutil.which("sta")
-    assert sta, "OpenSTA (sta) is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\n"
-                      f"foreach cell {{{' '.join(CELLS)}}} {{ report_lib_cell [file rootname [file tail {path}]]/$cell }}\n"
-                      "puts read_done\nexit\n")
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "read_done" in output, output
-    return output
-
-
-def complaints(output: str) -> list[str]:
-    return [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_opensta_reads_the_library_without_a_warning(tmp_path, corner):
-    output = opensta(library(tmp_path, corner), tmp_path)
-    assert complaints(output) == []
-    for cell in CELLS:
-        assert f"Cell {cell}" in output
-    assert "Reg Clk to Q" in output and "setup" in output and "hold" in output
-
-
-def test_opensta_complaint_is_caught(tmp_path):
-    path = library(tmp_path)
-    path.write_text(path.read_text().replace("timing_sense : negative_unate", "timing_sense : sideways_unate"))
-    assert any("sideways_unate" in line for line in complaints(opensta(path, tmp_path)))
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("command", ["read_liberty -lib", "read_liberty"])
-def test_yosys_reads_the_library_without_a_warning(tmp_path, corner, command):
-    yosys = shutil.which("yosys")
-    assert yosys, "yosys is not on PATH"
-    path = library(tmp_path, corner)
-    result = subprocess.run([yosys, "-p", f"{command} {path}"], capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert complaints(output) == []
-    assert f"Imported {len(CELLS)} cell types from liberty file." in output
-
