@@ -26,7 +26,8 @@ def render_cdl(template: Path, sizes: dict, source: str) -> str:
 
 
 def count_transistors(netlist: Path, cell: str) -> dict[str, int]:
-    """Count MOS devices of each kit model in one subcircuit, multiplied by m and by fingers."""
+    """Count MOS devices of each kit model in one subcircuit, multiplied by m and by fingers. Any other
+    M or X line in the subcircuit is an error."""
     if not netlist.is_file():
         raise NetlistError(f"no netlist at {netlist}")
     try:
@@ -48,9 +49,10 @@ def count_transistors(netlist: Path, cell: str) -> dict[str, int]:
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[0] in "mx":
-            model = next((w for w in words[1:] if w in DEVICE_MODELS), None)
+            model = next((w.lower() for w in words[1:] if w.lower() in DEVICE_MODELS), None)
             if model is None:
-                continue
+                models = ", ".join(DEVICE_MODELS)
+                raise NetlistError(f"{netlist}:{number}: device {words[0]} has none of the models {models}")
             params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line))
             multiplier = 1
             for key in ("m", "ng"):

@@ -60,6 +60,17 @@ def test_value_outside_the_run_fails():
         waveform.value_at(np.array([0.0, 1e-9]), np.array([0.0, 1.0]), 2e-9)
 
 
+@pytest.mark.parametrize("at, clamped", [(-0.9 * waveform.SLACK, 0.0), (1e-9 + 0.9 * waveform.SLACK, 1e-9)])
+def test_time_just_inside_the_slack_is_clamped(at, clamped):
+    assert waveform.inside(np.array([0.0, 1e-9]), at) == clamped
+
+
+@pytest.mark.parametrize("at", [-1.1 * waveform.SLACK, 1e-9 + 1.1 * waveform.SLACK])
+def test_time_just_past_the_slack_fails(at):
+    with pytest.raises(WaveformError, match="outside the waveform"):
+        waveform.inside(np.array([0.0, 1e-9]), at)
+
+
 # waveform tables
 
 def test_table_is_read():
@@ -173,6 +184,59 @@ def test_side_states_that_cannot_be_compared_fail(delays, transitions, message):
         search.slowest(delays, transitions)
 
 
+# settled levels
+
+@pytest.mark.parametrize("level, share, settled", [
+    (0, 0.019, True), (0, 0.021, False), (0, -0.021, False),
+    (1, -0.019, True), (1, -0.021, False), (1, 0.021, False),
+])
+def test_settle_band_just_past_the_limit(level, share, settled):
+    wave = sampled(2.0, y=[(0, (level + share) * VDD), (2.0, (level + share) * VDD)])
+    if settled:
+        measure.level_near(wave, "Y", 1.0, level, VDD, measure.SETTLED, "settle")
+    else:
+        with pytest.raises(CharacteriseError, match="not within 2% of"):
+            measure.level_near(wave, "Y", 1.0, level, VDD, measure.SETTLED, "settle")
+
+
+def quiet_edge(q: list[tuple[float, float]]) -> tuple[measure.Edge, Waveform]:
+    """A D rise with a steady 1 uA from VDD and into D, and Q drawn as given."""
+    edge = measure.Stimulus({"D": 0}, VDD).edge("D", 0.1, measure.DATA_SETTLE)
+    wave = sampled(edge.end + 0.5, d=[(0, 0), (edge.start, 0), (edge.start + edge.ramp, VDD)], q=q)
+    wave.signals["i(vvdd)"] = np.full(len(wave.time), -1e-6)
+    wave.signals["i(vd)"] = np.full(len(wave.time), -1e-6)
+    return edge, wave
+
+
+@pytest.mark.parametrize("level, bump, quiet", [
+    (0, 0.09, True), (0, 0.11, False), (0, -0.11, False),
+    (1, -0.09, True), (1, -0.11, False), (1, 0.11, False),
+])
+def test_input_edge_glitch_just_past_the_limit(level, bump, quiet):
+    rail = level * VDD
+    edge, wave = quiet_edge([(0, rail), (1.0, rail), (1.05, rail + bump * VDD), (1.1, rail), (3.0, rail)])
+    if quiet:
+        energy, charge = measure.input_edge(wave, VDD, edge, "Q", level, 100.0)
+        length = edge.end - edge.start
+        assert energy == pytest.approx(VDD * length - 100.0 * length * 1e-3)
+        assert charge == pytest.approx(length)
+    else:
+        with pytest.raises(CharacteriseError, match="Q moves to"):
+            measure.input_edge(wave, VDD, edge, "Q", level, 100.0)
+
+
+@pytest.mark.parametrize("rise, quiet", [(-0.02, False), (0.001, True)])
+def test_input_edge_glitch_at_the_end_of_its_window(rise, quiet):
+    edge, wave = quiet_edge([(0, 0)])
+    bump = [(0, 0), (edge.end + rise, 0), (edge.end + rise + 0.02, 0.5 * VDD), (edge.end + rise + 0.04, 0)]
+    wave.signals["v(q)"][:] = np.interp(wave.time, [t * 1e-9 for t, _ in bump], [v for _, v in bump])
+    if quiet:
+        measure.input_edge(wave, VDD, edge, "Q", 0, 0.0)
+    else:
+        with pytest.raises(CharacteriseError, match="Q moves to"):
+            measure.input_edge(wave, VDD, edge, "Q", 0, 0.0)
+
+
 # setup and hold probes on drawn waveforms
 
 def probe(check: str, edge: str, delay: float, bump: float = 0.0) -> tuple[measure.Point, Waveform, Search]:
@@ -209,6 +273,21 @@ def test_hold_probe_whose_q_stops_short_of_the_rail_fails():
     assert measure.works(wave, point, constraint, 0.3, VDD) is False
 
 
+@pytest.mark.parametrize("share, measured", [(0.09, True), (0.11, False)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clock_to_q_end_level_just_past_the_limit(edge, share, measured):
+    point, wave, constraint = probe("setup", edge, 0.3)
+    if constraint.value:
+        wave.signals["v(q)"][:] = np.minimum(wave["v(q)"], (1 - share) * VDD)
+    else:
+        wave.signals["v(q)"][:] = np.maximum(wave["v(q)"], share * VDD)
+    delay = measure.clock_to_q(wave, point, constraint.value, VDD)
+    if measured:
+        assert delay == pytest.approx(0.3, abs=0.002)
+    else:
+        assert delay is None
+
+
 def test_probe_whose_q_never_moves_fails_rather_than_measuring():
     point, wave, constraint = probe("setup", "fall", 50.0)
     assert measure.clock_to_q(wave, point, constraint.value, VDD) is None
@@ -243,6 +322,23 @@ def test_bend_just_past_the_allowance(ends, miss, bent):
     found = measure.bends(measure.misses(grid, checked, [("slew", 0.175, 0.005, (0.1, 0.25))]))
     assert bool(found["slew"]) is bent
     assert found["load"] == []
+
+
+@pytest.mark.parametrize("rise, fall", [(0.02, 0.03), (0.03, 0.02)])
+def test_miss_is_the_worse_of_rise_and_fall_in_either_order(rise, fall):
+    grid = {(0.1, 0.005): arcs(1.0), (0.25, 0.005): arcs(1.0)}
+    checked = {(0.175, 0.005): {"rise": Arc(1.0 + rise, 0.05, 1.0), "fall": Arc(1.0 + fall, 0.05, 1.0)}}
+    found = measure.misses(grid, checked, [("slew", 0.175, 0.005, (0.1, 0.25))])
+    assert found["slew"] == {(0.1, 0.25): pytest.approx(0.03 / (measure.BEND_SHARE * 1.03))}
+
+
+@pytest.mark.parametrize("light, heavy", [(0.02, 0.03), (0.03, 0.02)])
+def test_miss_is_the_worse_of_both_lines_in_either_order(light, heavy):
+    grid = {(slew, load): arcs(1.0) for slew in (0.1, 0.25) for load in (0.0005, 0.03)}
+    checked = {(0.175, 0.0005): arcs(1.0 + light), (0.175, 0.03): arcs(1.0 + heavy)}
+    checks = [("slew", 0.175, 0.0005, (0.1, 0.25)), ("slew", 0.175, 0.03, (0.1, 0.25))]
+    found = measure.misses(grid, checked, checks)
+    assert found["slew"] == {(0.1, 0.25): pytest.approx(0.03 / (measure.BEND_SHARE * 1.03))}
 
 
 def test_worst_bend_first_in_either_order():

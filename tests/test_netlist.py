@@ -53,10 +53,29 @@ def test_fractional_or_zero_multiplier_fails(tmp_path, multiplier):
         count_transistors(netlist, "counted")
 
 
-def test_subcircuit_name_ignores_case(tmp_path):
+@pytest.mark.parametrize("line", [
+    "MN1 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u",
+    "XI0 A Y VDD VSS inv_1",
+    "MN1 Y A VSS VSS w=0.52u l=0.13u",
+])
+def test_unknown_device_fails(tmp_path, line):
+    netlist = tmp_path / "unknown.cdl"
+    netlist.write_text(f".SUBCKT counted A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.52u\n{line}\n.ENDS\n")
+    with pytest.raises(NetlistError, match=f"unknown.cdl:3: device {line.split()[0]} has none of the models"):
+        count_transistors(netlist, "counted")
+
+
+def test_unknown_device_in_another_subcircuit_is_not_read(tmp_path):
+    netlist = tmp_path / "beside.cdl"
+    netlist.write_text(".SUBCKT other A Y VDD VSS\nXI0 A Y VDD VSS inv_1\n.ENDS\n"
+                       ".SUBCKT counted A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.52u\n.ENDS\n")
+    assert count_transistors(netlist, "counted") == {"sg13_lv_nmos": 1, "sg13_lv_pmos": 0}
+
+
+def test_subcircuit_and_model_names_ignore_case(tmp_path):
     netlist = tmp_path / "upper.cdl"
-    netlist.write_text(".SUBCKT COUNTED A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.52u\n.ENDS\n")
-    assert count_transistors(netlist, "counted")["sg13_lv_nmos"] == 1
+    netlist.write_text(".SUBCKT COUNTED A Y VDD VSS\nMN0 Y A VSS VSS SG13_LV_NMOS w=0.52u\n.ENDS\n")
+    assert count_transistors(netlist, "counted") == {"sg13_lv_nmos": 1, "sg13_lv_pmos": 0}
 
 
 def test_render_without_a_size_fails():
