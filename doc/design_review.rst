@@ -45,7 +45,7 @@ This table holds the failing cases found in the architecture of the library, and
    * - 7
      - Energy per cycle with CLK from an ideal source. The charge into the clock pin of acff_1 comes from the source and is not counted, so its clock pin looks free while the clock inverters of tgff_1 are counted.
      - serious
-     - CLK and D are driven by inverters on a separate supply, and the drivers' energy without the cell is subtracted. A hand check is C_pin x VDD^2 per clock cycle.
+     - CLK and D are driven by inverters on a separate supply, and the drivers' energy without the cell is subtracted. A first estimate of the clock share is C_pin x VDD^2 per clock cycle.
      - Flops, issue 3: a test that compares the bench's clock share with C_pin x VDD^2.
    * - 8
      - Hold defined as the D change at which Q still takes the new value. This converges on the setup boundary, so hold comes out as minus setup, and the ``arcs`` check then finds the flop capturing new data inside the stated hold window.
@@ -61,7 +61,7 @@ This table holds the failing cases found in the architecture of the library, and
      - Transistor counts. The plan's acff_1 added up to 20 while stating 22, and its additions for the stacked variants matched neither 26 nor 28.
      - moderate
      - acff_1 has two input inverters (22) and acssff_1 has 26. acasff_1 has 30, two more than the original circuit, and the datasheet explains where they differ.
-     - Flops, issue 3: a count test on the LVS netlists.
+     - ``tests/test_netlist.py``: the rendered schematics (24, 22 and 26), which lvs holds each layout to, and the netlists that ``signoff extract`` writes after ``make extract``, which hold the same counts.
    * - 11
      - Upset study run time. 160 cases at two corners with a full 100-step sweep, even on nodes that never flip, need about 4,900 to 5,800 transients, 27 to 74 core-minutes, more than the whole sign-off stage.
      - moderate
@@ -98,7 +98,7 @@ This table holds the failing cases found in the architecture of the library, and
      - The generator refuses Via1 cuts of different nets closer than 0.225 um.
      - ``tests/test_generator.py``, 0.22 um must fail and 0.225 um must draw.
    * - 18
-     - acff_1 at its first hand-sized start. On the rising edge the slave keepers (0.30 by 0.26 um) overwrite the master through the transfer devices, so Q keeps its old value at tt and ss. The first write check of the schematics (``python3 -m hatch_sizer.write``) showed it.
+     - acff_1 at its first start vector. On the rising edge the slave keepers (0.30 by 0.26 um) overwrite the master through the transfer devices, so Q keeps its old value at tt and ss. The first write check of the schematics (``python3 -m hatch_sizer.write``) showed it.
      - serious
      - The AC elements of both AC flops are 0.60 um wide (0.26 um long), against 0.46 um needed at tt.
      - The write check of ``doc/flops.rst`` and the write rows of ``signoff/hatch.toml``.
@@ -156,7 +156,7 @@ These were found while placing and routing ``hatch_block`` (``doc/block.rst``).
 Second review of the plan (issue 7)
 -----------------------------------
 
-These cases were raised by reading the plan, with nothing simulated. Each was run as a short simulation, first on a hand schematic of acff_1 (``doc/study/issue7_cases.rst``) and then on the extracted layouts through ``signoff``.
+These cases were raised by reading the plan, with nothing simulated. Each was run as a short simulation, first on a plain schematic of acff_1 (``doc/study/issue7_cases.rst``) and then on the extracted layouts through ``signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -170,10 +170,10 @@ These cases were raised by reading the plan, with nothing simulated. Each was ru
    * - 1
      - A slow falling clock edge could let new data race through an AC flop to Q, because the same CLK opens the master's PMOS and the slave's NMOS pass devices.
      - none found
-     - No fix was needed. On the hand schematic, with CLK falling in 20 ps to 30 ns at tt and ss and with the widest pass devices of the row, Q moved by 1.3% of the swing at most. The master turns only once CLK is below 0.17 to 0.59 V, when the slave's pass devices have little drive left. On the extracted cells Q moves by less than 0.05% with a 3 ns fall. The loop's validity will still include the hold through a falling CLK at the slowest characterised slew.
+     - No fix was needed. On the study schematic, with CLK falling in 20 ps to 30 ns at tt and ss and with the widest pass devices of the row, Q moved by 1.3% of the swing at most. The master turns only once CLK is below 0.17 to 0.59 V, when the slave's pass devices have little drive left. On the extracted cells Q moves by less than 0.05% with a 3 ns fall. The loop's validity will still include the hold through a falling CLK at the slowest characterised slew.
      - Rows tgff_1_fall_hold, acff_1_fall_hold and acssff_1_fall_hold of ``signoff/hatch.toml`` (bench ``benches/flops_fall.sp``), and a ``plan:loop`` row in ``signoff/pending`` for the loop.
    * - 2
      - The smallest flop that writes nominally is chosen, and nothing checks it under mismatch.
      - serious
-     - The case holds. A hand-sized acff_1 whose AC elements were grown to the last width that writes nominally at ss failed in 26 of 50 mismatch samples, and 0.05 um further back still in 5. The committed vectors are now checked over 30 mismatch samples at tt and ss. The sizing loop must check writes and retention over a fixed-seed, fixed-count set of mismatch samples at both corners before a vector goes to ``sizes.toml``.
+     - The case holds. The study schematic of acff_1, with its AC elements grown to the last width that writes nominally at ss, failed in 26 of 50 mismatch samples, and 0.05 um further back still in 5. The committed vectors are now checked over 30 mismatch samples at tt and ss. The sizing loop must check writes and retention over a fixed-seed, fixed-count set of mismatch samples at both corners before a vector goes to ``sizes.toml``.
      - Rows acff_1_write and acssff_1_write of ``signoff/hatch.toml`` (bench ``benches/flops_write.sp``, ``samples = 30`` at tt and ss), which pass, and a ``plan:loop`` row in ``signoff/pending`` for the loop.

@@ -93,3 +93,11 @@ def test_flop_schematics_have_the_planned_counts(cell, nmos, pmos):
     # 24, 22 and 26 transistors; lvs holds each layout to this schematic
     netlist = Path(__file__).resolve().parent.parent / "cells" / cell / f"{cell}.cdl"
     assert count_transistors(netlist, cell) == {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos}
+
+
+@pytest.mark.parametrize("cell, nmos, pmos", [("tgff_1", 12, 12), ("acff_1", 11, 11), ("acssff_1", 13, 13)])
+def test_extracted_flops_have_the_planned_counts(cell, nmos, pmos):
+    # the netlists that `signoff extract` writes (make extract), which the characteriser simulates
+    netlist = Path(__file__).resolve().parent.parent / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing, run 'make extract' first"
+    assert count_transistors(netlist, cell) == {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos}
