@@ -62,9 +62,11 @@ unit: libs
 signoff: libs block
 	signoff run $(CONFIG)
 
+# grep exits 1 when no row is left, which is not an error, and 2 when the list is missing
 test: unit signoff
 	@echo "open items (signoff/pending):"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+	@status=0; grep -vE '^\s*(#|$$)' signoff/pending || status=$$?; \
+	if [ $$status -eq 1 ]; then echo none; else exit $$status; fi
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* acff_1 hand-sized schematic, sg13_lv devices, for the benches
+* acff_1 study schematic, sg13_lv devices, for the benches
 *
 * Internal nodes: d1 = !D, d2 = D, master m and mb (inverter outputs ma and
 * mba), slave s and sb.
@@ -12,7 +12,7 @@
 *
 * mm = 0 turns mismatch off in the kit's *_mismatch libraries.
 
-.subckt acff_1_hand D CLK Q VDD VSS
+.subckt acff_1_study D CLK Q VDD VSS
 + wn_in=0.30u wp_in=0.45u
 + wp_write=0.50u
 + wn_master=0.30u wp_master=0.45u
@@ -57,4 +57,4 @@ XPS2 s sb VDD VDD sg13_lv_pmos w={wp_slave} l={l_slave} ng=1 m=1 mm_ok={mm}
 * output
 XNQ Q sb VSS VSS sg13_lv_nmos w={wn_out} l=0.13u ng=1 m=1 mm_ok={mm}
 XPQ Q sb VDD VDD sg13_lv_pmos w={wp_out} l=0.13u ng=1 m=1 mm_ok={mm}
-.ends acff_1_hand
+.ends acff_1_study

@@ -1,9 +1,9 @@
-* acff_1 hand schematic writes 0 and 1 on one rising CLK edge
+* acff_1 study schematic writes 0 and 1 on one rising CLK edge
 *
-* Run it with run_deck.sh, which puts corner.sp and acff_1_hand.sp beside it.
+* Run it with run_deck.sh, which puts corner.sp and acff_1_study.sp beside it.
 
 .include corner.sp
-.include acff_1_hand.sp
+.include acff_1_study.sp
 
 .param ramp = 20p
 .param cload = 5f
@@ -17,8 +17,8 @@ vd1 d1 0 pwl(0 0 0.5n 0 '0.5n+ramp' {vsup})
 vd0 d0 0 pwl(0 {vsup} 0.5n {vsup} '0.5n+ramp' 0)
 
 * xw1 writes 1 over Q = 0, xw0 writes 0 over Q = 1
-xw1 d1 clk q1 vdd vss acff_1_hand
-xw0 d0 clk q0 vdd vss acff_1_hand
+xw1 d1 clk q1 vdd vss acff_1_study
+xw0 d0 clk q0 vdd vss acff_1_study
 cq1 q1 0 {cload}
 cq0 q0 0 {cload}
 

@@ -1,9 +1,9 @@
-* acff_1 hand schematic writes under MOS mismatch at ss, fixed seeds
+* acff_1 study schematic writes under MOS mismatch at ss, fixed seeds
 *
-* Run it with run_deck.sh, which puts acff_1_hand.sp beside it.
+* Run it with run_deck.sh, which puts acff_1_study.sp beside it.
 
 .lib cornerMOSlv.lib mos_ss_mismatch
-.include acff_1_hand.sp
+.include acff_1_study.sp
 .param vsup = 1.08
 .temp 125
 
@@ -19,8 +19,8 @@ vclk clk 0 pwl(0 0 1n 0 '1n+ramp' {vsup})
 vd1 d1 0 pwl(0 0 0.5n 0 '0.5n+ramp' {vsup})
 vd0 d0 0 pwl(0 {vsup} 0.5n {vsup} '0.5n+ramp' 0)
 
-xw1 d1 clk q1 vdd vss acff_1_hand mm={mismatch}
-xw0 d0 clk q0 vdd vss acff_1_hand mm={mismatch}
+xw1 d1 clk q1 vdd vss acff_1_study mm={mismatch}
+xw0 d0 clk q0 vdd vss acff_1_study mm={mismatch}
 cq1 q1 0 {cload}
 cq0 q0 0 {cload}
 
@@ -31,16 +31,16 @@ set num_threads=1
 let samples = 50
 let seed_first = 1
 
-* The marginal point grows both AC devices from the hand width of 0.15 um in
+* The marginal point grows both AC devices from the base width of 0.15 um in
 * 0.01 um steps up to the last width that writes nominally. backoff5 and
-* backoff10 are 0.05 and 0.10 um narrower, and minpass has the hand AC
+* backoff10 are 0.05 and 0.10 um narrower, and minpass has the base AC
 * devices with 0.15 um master pass devices.
 foreach point 0 1 2 3 4
 
   * nominal writes, and for the marginal point the AC width search
   alterparam mismatch = 0
   if $point eq 0
-    set sizing = hand
+    set sizing = base
     let width_step = 0
     let width_last = 0
   end
@@ -61,7 +61,7 @@ foreach point 0 1 2 3 4
   end
   if $point eq 4
     set sizing = minpass
-    alterparam acff_1_hand wp_write = 0.15u
+    alterparam acff_1_study wp_write = 0.15u
     let width_step = 15
     let width_last = width_step
   end
@@ -70,8 +70,8 @@ foreach point 0 1 2 3 4
   while width_step le width_last
     if width_step gt 0
       let width = width_step * 1e-8
-      alterparam acff_1_hand wn_ac = $&width
-      alterparam acff_1_hand wp_ac = $&width
+      alterparam acff_1_study wn_ac = $&width
+      alterparam acff_1_study wp_ac = $&width
     end
     reset
     tran 1p 2n
@@ -102,8 +102,8 @@ foreach point 0 1 2 3 4
   if $point eq 1
     set marginal_step = "$width_ok"
     let width = $width_ok * 1e-8
-    alterparam acff_1_hand wn_ac = $&width
-    alterparam acff_1_hand wp_ac = $&width
+    alterparam acff_1_study wn_ac = $&width
+    alterparam acff_1_study wp_ac = $&width
     let first_failing_um = $width_fail / 100
     echo "ac_width_um_first_failing = $&first_failing_um"
     set nominal_ok = 1

@@ -1,9 +1,9 @@
-* acff_1 hand schematic holds Q through slow falling CLK edges
+* acff_1 study schematic holds Q through slow falling CLK edges
 *
-* Run it with run_deck.sh, which puts corner.sp and acff_1_hand.sp beside it.
+* Run it with run_deck.sh, which puts corner.sp and acff_1_study.sp beside it.
 
 .include corner.sp
-.include acff_1_hand.sp
+.include acff_1_study.sp
 
 .param ramp = 20p
 .param cload = 5f
@@ -18,22 +18,22 @@ vd0 d0 0 pwl(0 0 2n 0 '2n+ramp' {vsup})
 vd1 d1 0 pwl(0 {vsup} 2n {vsup} '2n+ramp' 0)
 
 * xq0 holds Q = 0, xq1 holds Q = 1
-xq0 d0 clk q0 vdd vss acff_1_hand
-xq1 d1 clk q1 vdd vss acff_1_hand
+xq0 d0 clk q0 vdd vss acff_1_study
+xq1 d1 clk q1 vdd vss acff_1_study
 cq0 q0 0 {cload}
 cq1 q1 0 {cload}
 
 .control
 set num_threads=1
 
-* hand sizes, then the widest single-finger pass devices
+* base sizes, then the widest single-finger pass devices
 foreach strong 0 1
   if $strong eq 1
     set tag = "_strongpass"
-    alterparam acff_1_hand wp_write = 1.07u
-    alterparam acff_1_hand wn_transfer = 0.71u
+    alterparam acff_1_study wp_write = 1.07u
+    alterparam acff_1_study wn_transfer = 0.71u
   else
-    set tag = "_hand"
+    set tag = "_base"
   end
   set fails = 0
 

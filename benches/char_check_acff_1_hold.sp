@@ -1,4 +1,4 @@
-acff_1 hold for rising D at tt, 0.1 ns D and CLK slews and 5 fF, against the characterised table
+acff_1 hold for rising D at tt, 0.1 ns D and CLK slews and 0.5 fF on Q, against the characterised table
 * A plain deck, written apart from hatch_sizer.characterise; the run folder holds the extracted
 * netlist as acff_1.spice.
 

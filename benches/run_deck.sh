@@ -21,7 +21,7 @@ mkdir -p "$run"
 # another kit.
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
 echo "set num_threads=1" >> "$run/.spiceinit"
-cp "$benches/$deck" "$benches/acff_1_hand.sp" "$run/"
+cp "$benches/$deck" "$benches/acff_1_study.sp" "$run/"
 cp "$benches/corner_$corner.sp" "$run/corner.sp"
 
 status=0

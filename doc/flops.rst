@@ -185,7 +185,7 @@ Pass device and AC element sizes
 
 The write into the master is not what limits the AC flops. The 0.50 um master pass devices could go down to the kit's 0.15 um at both corners, because the AC element that fights a new value passes the old level through one device only, and through a 0.26 um channel. We keep 0.50 um for clock-to-Q until the flops bench can weigh it against energy.
 
-The limit is the transfer on the rising edge. The master pass devices are then off, so the master is held only through its AC elements, while the slave still holds the old value and pulls on ``m`` and ``mb`` through the NMOS transfer devices. The master must win. In the first start vector of acff_1, with 0.30 um AC elements, it did not, and Q kept its old value at both corners. The AC elements were widened to 0.60 um, which leaves room down to 0.26 um at tt and 0.24 um at ss and up to the 0.71 um of one NMOS finger, so the width sits in the middle of its range. A hand-sized schematic with AC elements grown to the last width that writes nominally failed in 26 of 50 mismatch samples (``doc/study/issue7_cases.rst``), so the AC width must not be pushed to its upper edge either.
+The limit is the transfer on the rising edge. The master pass devices are then off, so the master is held only through its AC elements, while the slave still holds the old value and pulls on ``m`` and ``mb`` through the NMOS transfer devices. The master must win. In the first start vector of acff_1, with 0.30 um AC elements, it did not, and Q kept its old value at both corners. The AC elements were widened to 0.60 um. The write check passes with AC elements from 0.26 um at tt and 0.24 um at ss up to 0.71 um, the widest NMOS of one finger on the row, where the sweep stops. The upper edge needs room as well. The schematic of acff_1 in the study ``doc/study/issue7_cases.rst``, with its AC elements grown to 0.70 um, the last width that writes nominally at ss, failed in 26 of 50 mismatch samples, and at 0.60 um it failed in none.
 
 After extraction the wiring on the slave nodes (4.7 fF on ``sb``) adds charge that the master must absorb at the rising edge, and acff_1 with 0.30 um master inverters failed to write in ``signoff sim signoff/hatch.toml write``, although its schematic passes. The master inverters of both AC flops are 0.60 um wide on both sides, where 0.45 um already writes after extraction at both corners.
 
@@ -241,7 +241,7 @@ The AC flops place their master in two diffusions around the input buffer, with 
 Transistor counts
 -----------------
 
-The counts are taken from the netlists that ``signoff extract signoff/hatch.toml tgff_1 acff_1 acssff_1`` writes, with ``python3 -m hatch_sizer counts tgff_1 acff_1 acssff_1``, next to Table I of the reference paper.
+The counts are taken from the netlists that ``signoff extract signoff/hatch.toml tgff_1 acff_1 acssff_1`` writes, with ``python3 -m hatch_sizer counts tgff_1 acff_1 acssff_1``, next to Table I of "A Non-Redundant Low-Power Flip Flop with Stacked Transistors in a 65 nm Thin BOX FDSOI Process", which is in its section II.C.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,8 @@ def views(root: Path, build_dir: Path, cells: list[str]) -> None:
     shutil.copyfile(build_dir / "platform" / "make_tracks.tcl", root / "platform" / "make_tracks.tcl")
 
 
-# transistor counts of Table I of the reference paper
+# transistor counts of Table I (section II.C) of
+# "A Non-Redundant Low-Power Flip Flop with Stacked Transistors in a 65 nm Thin BOX FDSOI Process"
 PAPER_COUNTS = {"tgff_1": 24, "acff_1": 22, "acssff_1": 26, "acasff_1": 28}
 
 

@@ -30,7 +30,7 @@ def sequence(*kinds, length=0.13):
     (("gate", "gate"), 1.12),
 ])
 def test_pitches_add_up(kinds, width):
-    # by hand: margins 0.22, first contact 0.30, contacted 0.51, shared 0.31, break 0.51, gate end -0.11
+    # pitches: margins 0.22, first contact 0.30, contacted 0.51, shared 0.31, break 0.51, gate end -0.11
     plan = sequence(*kinds)
     assert estimate_width(plan) == width
     assert estimate_width(plan) == round(plan.place() + 0.11, 4)

@@ -23,7 +23,7 @@ def measure(path: Path) -> ties.Worst:
     return ties.worst(ties.placed_cells(path))
 
 
-def test_distance_by_hand():
+def test_distance_of_a_worked_example():
     # inv_1 spans x 10.08 to 11.52 in the N row at y 0. Its NMOS band's far edge is y 1.19 and
     # the only p-tie on its VSS rail is tap_a's, x 0.11 to 0.85 and y -0.15 to 0.15:
     # sqrt((11.52 - 0.85)^2 + (1.19 - 0.15)^2) = sqrt(113.8489 + 1.0816) = 10.7206 um.

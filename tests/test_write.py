@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from hatch_sizer import sim, write
+from hatch_sizer import netlist, sim, write
 from hatch_sizer.sim import SimError
 from hatch_sizer.write import Point, WriteError
 
@@ -76,6 +76,14 @@ def test_judge_without_a_figure_fails():
         write.judge(values, TT)
 
 
+@pytest.mark.parametrize("cell", ["acff_1", "acssff_1"])
+def test_cases_render_from_the_first_start_vectors(cell):
+    sizes = tomllib.loads((CASES / f"{cell}_first_start.toml").read_text())
+    source = f"cells/{cell}/{cell}.cdl.j2 and tests/cases/write/{cell}_first_start.toml"
+    rendered = netlist.render_cdl(ROOT / "cells" / cell / f"{cell}.cdl.j2", sizes, source)
+    assert (CASES / f"{cell}.cdl").read_text() == rendered
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(WriteError, match="no netlist"):
         write.write_check(tmp_path / "absent.cdl", "acssff_1", "tt", base=tmp_path)
@@ -92,7 +100,7 @@ def test_acssff_1_writes_both_values_at_tt(tmp_path):
     assert all(point.correct for point in points.values())
 
 
-def test_acff_1_start_vector_does_not_write_0_at_tt(tmp_path):
+def test_acff_1_first_start_vector_does_not_write_0_at_tt(tmp_path):
     # the slave overwrites the master on the rising edge, so Q keeps the 1 of the operating point
     points = write.write_check(CASES / "acff_1.cdl", "acff_1", "tt", base=tmp_path)
     failing = [name for name, point in points.items() if not point.correct]

@@ -1,8 +1,8 @@
 # hatch-sizer
 
-hatch-sizer sizes and lays out single-phase, low-clock-power flip-flops for IHP SG13G2 on our own 3.36 um row (`HatchSite`, 0.48 by 3.36 um, against the kit's 3.78 um). Each cell is a hand-written CDL template and a Python layout plan. The generator turns the plan and the cell's size vector into a Magic Tcl script, Magic draws the cell with the kit's technology, a KLayout step adds the pSD band, and the LEF is read back from the GDS. The cells are judged by `signoff`.
+hatch-sizer sizes and lays out single-phase, low-clock-power flip-flops for IHP SG13G2 on our own 3.36 um row (`HatchSite`, 0.48 by 3.36 um, against the kit's 3.78 um). Each cell is a CDL template and a Python layout plan. The generator turns the plan and the cell's size vector into a Magic Tcl script, Magic draws the cell with the kit's technology, a KLayout step adds the pSD band, and the LEF is read back from the GDS. The cells are judged by `signoff`.
 
-The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original, and the three flops write and hold after extraction, over mismatch at tt and ss. Their Liberty at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check; its flow takes about 70 s on 2 cores (`doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
+The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original. After extraction the three flops write and hold at tt and ss. The write rows of acff_1 and acssff_1 run 30 mismatch samples at each corner, while tgff_1's write row and the three fall rows (`*_fall_hold`) run nominally. The Liberty of these cells at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check; its flow takes about 70 s on 2 cores (`doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -11,9 +11,9 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python package in `.venv`, builds every drawn cell from its committed sizes under `build/`, extracts and characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the test block, and runs `signoff run signoff/hatch.toml` |
-| `make test` | the same install, build and characterisation, the unit tests and the whole sign-off run, then prints the open items; `.ci/run` calls it |
+| `make test` | the same install, build and characterisation, the unit tests and the whole sign-off run, then prints the open items of `signoff/pending` (or none); `.ci/run` calls it |
 
-The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `openroad`, `yosys`, `iverilog`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2` and `FLOW_HOME` holding OpenROAD-flow-scripts. The Python packages (numpy, scipy, ortools, networkx, jinja2, liberty-parser, klayout and pytest) come from PyPI through `pyproject.toml`.
+The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `openroad`, `yosys`, `sta`, `iverilog`, `vvp`, `patch`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2` and `FLOW_HOME` holding OpenROAD-flow-scripts. The Python packages (numpy, jinja2, liberty-parser, klayout and pytest) come from PyPI through `pyproject.toml`.
 
 ## Sign-off
 
