@@ -37,11 +37,12 @@ libs: char
 	$(PYTHON) -m hatch_sizer.characterise.liberty --corner ss build/lib/hatch_ss.lib
 	$(PYTHON) -m hatch_sizer.characterise.verilog --lib lib/hatch_tt.lib build/verilog
 
-# copy the built Liberty over lib/, then write the models from it over verilog/
+# copy the built Liberty over lib/, then write the models and the results table of doc/characterisation.rst from it
 libviews: libs
 	mkdir -p lib
 	cp build/lib/hatch_tt.lib build/lib/hatch_ss.lib lib/
 	$(PYTHON) -m hatch_sizer.characterise.verilog --lib lib/hatch_tt.lib verilog
+	$(PYTHON) -m hatch_sizer.characterise.table doc/characterisation.rst
 
 # also copy the built Tcl, CDL and LEF over the committed views
 views: setup

@@ -29,7 +29,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `make views` | rebuilds and copies the generated Tcl, CDL, LEF and `platform/make_tracks.tcl` over the committed ones |
 | `make block` | places and routes `hatch_block` in `build/block/` with OpenROAD-flow-scripts |
 | `make libs` | extraction, characterisation and `build/lib/hatch_tt.lib`, `build/lib/hatch_ss.lib`, `build/verilog/*.v` |
-| `make libviews` | the same, copied over `lib/` and `verilog/` |
+| `make libviews` | the same, copied over `lib/` and `verilog/`, and the results table of `doc/characterisation.rst` written from them |
 | `make picture` | redraws `doc/img/row_inv_1_tap_1.png` from the built GDS |
 | `.venv/bin/python -m hatch_sizer.write tgff_1 acff_1 acssff_1` | the write check of the flops' schematics at tt and ss, with the width margins |
 | `signoff sim signoff/hatch.toml write` | the write bench on the extracted flops, without judging it |
