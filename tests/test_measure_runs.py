@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from hatch_sizer import sim
-from hatch_sizer.characterise import measure
+from hatch_sizer.characterise import liberty, measure, table
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMA = ["cell", "corner", "vdd", "temp", "netlist", "netlist_sha256", "area_um2", "kind", "function", "flop",
@@ -117,6 +117,32 @@ def test_acff_input_pins_against_a_plain_deck(tmp_path):
         assert close(at(power[pin], "fall_power", 0.1), plain[f"{prefix}_fall_power_fj"])
         assert close(data["pins"][pin]["rise_capacitance"], plain[f"{prefix}_rise_capacitance_pf"])
         assert close(data["pins"][pin]["fall_capacitance"], plain[f"{prefix}_fall_capacitance_pf"])
+
+
+# The kit cells are held to the committed Liberty, so that these tests need only the kit's netlists
+# from signoff extract and not a characterisation run of their own.
+
+def kit_table(pin: str, related: str, timing_type: str, name: str, first: float, second: float) -> float:
+    library = liberty.read_library(ROOT / "lib" / "kit_tt.lib")
+    arc = library.cell("sg13g2_dfrbpq_1").arc(pin, related, timing_type)
+    return table.at(arc.tables[name], first, second, f"sg13g2_dfrbpq_1 {timing_type} {name}")
+
+
+def test_kit_clear_against_a_plain_deck(tmp_path):
+    names = ["dfrbpq_1_clear_slowest_ns", "dfrbpq_1_clear_fastest_ns", "dfrbpq_1_q_before_v"]
+    plain = bench("char_check_dfrbpq_1_clear.sp", "sg13g2_dfrbpq_1", tmp_path, names)
+    assert plain["dfrbpq_1_q_before_v"] > 1.08
+    assert plain["dfrbpq_1_clear_slowest_ns"] > plain["dfrbpq_1_clear_fastest_ns"] + 0.002
+    found = kit_table("Q", "RESET_B", "clear", "cell_fall", 0.1, 0.005)
+    assert close(found, plain["dfrbpq_1_clear_slowest_ns"], 0.002)
+
+
+def test_kit_recovery_against_a_plain_deck(tmp_path):
+    names = ["dfrbpq_1_recovery_ns", "dfrbpq_1_works_end_q_v", "dfrbpq_1_fails_end_q_v"]
+    plain = bench("char_check_dfrbpq_1_recovery.sp", "sg13g2_dfrbpq_1", tmp_path, names)
+    assert plain["dfrbpq_1_works_end_q_v"] > 1.08 and plain["dfrbpq_1_fails_end_q_v"] < 0.12
+    found = kit_table("RESET_B", "CLK", "recovery_rising", "rise_constraint", 0.1, 0.1)
+    assert close(found, plain["dfrbpq_1_recovery_ns"], 0.002)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -21,13 +21,28 @@ OUT = ROOT / "build" / "lib"
 CELLS = ["tap_1", "inv_1", "tgff_1", "acff_1", "acssff_1"]
 KINDS = ("flop", "combinational", "tap")
 
-DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
-CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising",
+                    "removal_rising")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power")
 TABLES = DELAY_TABLES + CONSTRAINT_TABLES + POWER_TABLES
+
+# a clear only pulls its output low and a preset only high; recovery and removal time the release
+ARC_TABLES = {
+    "clear": ("cell_fall", "fall_transition"),
+    "preset": ("cell_rise", "rise_transition"),
+    "recovery_rising": ("rise_constraint",),
+    "removal_rising": ("rise_constraint",),
+}
+
+
+def arc_tables(timing_type: str) -> tuple[str, ...]:
+    default = CONSTRAINT_TABLES if timing_type in CONSTRAINT_TYPES else DELAY_TABLES
+    return ARC_TABLES.get(timing_type, default)
+
 
 # variables of each kind of table template
 TEMPLATES = {
@@ -50,10 +65,6 @@ class Corner:
     name: str
     vdd: float
     temp: float
-
-    @property
-    def library(self) -> str:
-        return f"hatch_{self.name}"
 
     @property
     def conditions(self) -> str:
@@ -171,9 +182,10 @@ def load_cell(path: Path, lib_corner: Corner) -> dict:
         flop = data.get("flop")
         if not isinstance(flop, dict) or not {"clocked_on", "next_state"} <= set(flop):
             raise LibertyError(f"{where}: a flop needs clocked_on and next_state")
-        if not (names_in(flop["clocked_on"]) | names_in(flop["next_state"])) <= inputs:
-            raise LibertyError(f"{where}: clocked_on or next_state names a pin that is no input")
-        if set(flop) - {"clocked_on", "next_state"} != outputs:
+        if not (names_in(flop["clocked_on"]) | names_in(flop["next_state"]) | names_in(flop.get("clear", ""))
+                ) <= inputs:
+            raise LibertyError(f"{where}: clocked_on, next_state or clear names a pin that is no input")
+        if set(flop) - {"clocked_on", "next_state", "clear"} != outputs:
             raise LibertyError(f"{where}: the flop must give a function for exactly the outputs {sorted(outputs)}")
         if not pins[flop["clocked_on"].lstrip("!")].get("clock"):
             raise LibertyError(f"{where}: clock pin {flop['clocked_on']} is not marked clock")
@@ -191,11 +203,11 @@ def load_cell(path: Path, lib_corner: Corner) -> dict:
                 raise LibertyError(f"{label}: a delay arc runs from an input to an output")
             if arc.get("timing_sense") not in SENSES:
                 raise LibertyError(f"{label}: timing_sense {arc.get('timing_sense')!r} is none of {', '.join(SENSES)}")
-            names = DELAY_TABLES
+            names = arc_tables(arc["timing_type"])
         elif arc["timing_type"] in CONSTRAINT_TYPES:
             if arc["pin"] not in inputs or arc["related_pin"] not in inputs:
                 raise LibertyError(f"{label}: a constraint is between two inputs")
-            names = CONSTRAINT_TABLES
+            names = arc_tables(arc["timing_type"])
         else:
             raise LibertyError(f"{label}: timing_type is none of {', '.join(DELAY_TYPES + CONSTRAINT_TYPES)}")
         arc["index_1"] = axis(arc["index_1"], f"{label} index_1")
@@ -215,6 +227,10 @@ def load_cell(path: Path, lib_corner: Corner) -> dict:
         needed += [(output, clock, f"{edge}_edge") for output in sorted(outputs)]
         needed += [(pin, clock, f"{check}_{edge}") for pin in sorted(names_in(data["flop"]["next_state"]))
                    for check in ("setup", "hold")]
+        for reset in sorted(names_in(data["flop"].get("clear", ""))):
+            needed += [(output, reset, "clear" if data["flop"][output] == "IQ" else "preset")
+                       for output in sorted(outputs)]
+            needed += [(reset, clock, f"{check}_{edge}") for check in ("recovery", "removal")]
     present = {(arc["pin"], arc["related_pin"], arc["timing_type"]) for arc in data["timing"]}
     for pin, related, timing_type in needed:
         if (pin, related, timing_type) not in present:
@@ -242,8 +258,8 @@ def load_cell(path: Path, lib_corner: Corner) -> dict:
     for state in data["leakage"]:
         if not {"when", "value"} <= set(state):
             raise LibertyError(f"{where}: each leakage state needs when and value")
-        if not names_in(state["when"]) <= inputs:
-            raise LibertyError(f"{where}: leakage state {state['when']} names a pin that is no input")
+        if not names_in(state["when"]) <= inputs | outputs:
+            raise LibertyError(f"{where}: leakage state {state['when']} names a pin that is no input or output")
         number(state["value"], f"{where} leakage {state['when']}")
     if data["kind"] != "tap" and not data["leakage"]:
         raise LibertyError(f"{where}: no leakage states")
@@ -363,7 +379,7 @@ def pin_lines(data: dict, pin: str, templates: Templates, max_transition: float 
         timing.append(f"timing_type : {arc['timing_type']};")
         kind = "constraint" if constraint else "delay"
         template = templates.name(kind, arc["index_1"], arc["index_2"])
-        for name in CONSTRAINT_TABLES if constraint else DELAY_TABLES:
+        for name in arc_tables(arc["timing_type"]):
             timing += table_lines(name, template, arc["index_1"], arc["index_2"], arc[name])
         body += group("timing ()", timing)
 
@@ -392,7 +408,10 @@ def cell_lines(data: dict, templates: Templates, transitions: dict[str, float]) 
         body += group("leakage_power ()", [f'when : "{state["when"]}";', f"value : {text(state['value'])};"])
     if data["kind"] == "flop":
         flop = data["flop"]
-        body += group("ff (IQ, IQN)", [f'clocked_on : "{flop["clocked_on"]}";', f'next_state : "{flop["next_state"]}";'])
+        lines = [f'clocked_on : "{flop["clocked_on"]}";', f'next_state : "{flop["next_state"]}";']
+        if "clear" in flop:
+            lines.append(f'clear : "{flop["clear"]}";')
+        body += group("ff (IQ, IQN)", lines)
     for pin in data["pins"]:
         body += pin_lines(data, pin, templates, transitions.get(pin))
     return group(f"cell ({data['cell']})", body)
@@ -406,8 +425,8 @@ def shown(path: Path) -> str:
         return str(path)
 
 
-def write_library(corner_name: str, json_files: list[Path]) -> str:
-    """The whole Liberty text of one corner from one JSON file a cell."""
+def write_library(corner_name: str, json_files: list[Path], prefix: str = "hatch") -> str:
+    """The whole Liberty text of one corner from one JSON file a cell, named PREFIX_CORNER."""
     lib_corner = corner(corner_name)
     if not json_files:
         raise LibertyError("no characterisation files given")
@@ -470,7 +489,7 @@ def write_library(corner_name: str, json_files: list[Path]) -> str:
 
     sources = ", ".join(shown(path) for path in json_files)
     lines = [f"/* Generated by hatch_sizer.characterise.liberty from {sources}. Do not edit. */"]
-    lines += group(f"library ({lib_corner.library})", header + body)
+    lines += group(f"library ({prefix}_{lib_corner.name})", header + body)
     return "\n".join(lines) + "\n"
 
 
@@ -628,6 +647,8 @@ def read_library(path: Path) -> Library:
             found = cell.get_group("ff")
             ff = {"names": ", ".join(str(arg) for arg in found.args),
                   "clocked_on": str(plain(found["clocked_on"])), "next_state": str(plain(found["next_state"]))}
+            if "clear" in found:
+                ff["clear"] = str(plain(found["clear"]))
         pg_pins = {str(pg.args[0]): str(plain(pg["pg_type"])) for pg in cell.get_groups("pg_pin")}
 
         pins, arcs, energies = {}, [], []
@@ -664,13 +685,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", required=True, choices=sorted(sim.CORNERS))
     parser.add_argument("--char", type=Path, default=CHAR, help="folder of the corner folders (default build/char)")
     parser.add_argument("--cells", default=",".join(CELLS), help="cells in library order, split by commas")
-    parser.add_argument("out", type=Path, nargs="?", help="default build/lib/hatch_CORNER.lib")
+    parser.add_argument("--prefix", default="hatch", help="library name before _CORNER (default hatch)")
+    parser.add_argument("out", type=Path, nargs="?", help="default build/lib/PREFIX_CORNER.lib")
     args = parser.parse_args(argv)
 
-    out = args.out or OUT / f"hatch_{args.corner}.lib"
+    out = args.out or OUT / f"{args.prefix}_{args.corner}.lib"
     files = [args.char / args.corner / f"{cell}.json" for cell in args.cells.split(",")]
     try:
-        text_out = write_library(args.corner, files)
+        text_out = write_library(args.corner, files, args.prefix)
     except LibertyError as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1

@@ -20,8 +20,8 @@ from typing import Callable
 
 import jinja2
 
-from hatch_sizer import netlist, sim, template
-from hatch_sizer.characterise import search, waveform
+from hatch_sizer import netlist, sim
+from hatch_sizer.characterise import liberty, search, waveform
 from hatch_sizer.characterise.search import Bracket, SearchError
 from hatch_sizer.characterise.waveform import Waveform, WaveformError
 
@@ -30,8 +30,11 @@ DECK = ROOT / "benches" / "char_points.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "lef"
 OUT = ROOT / "build" / "char"
+KIT_OUT = OUT / "kit"
+KIT_LIBS = ROOT / "build" / "lib"
 
 CELLS = ("tap_1", "inv_1", "tgff_1", "acff_1", "acssff_1")
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
 
 # index grids (ns, pF)
 SLEWS = (0.01, 0.04, 0.1, 0.25, 0.6)
@@ -91,9 +94,11 @@ QUIET_SETTLE = 1.0
 # D changed this long before CLK counts as long settled (the slowest setup is near 1 ns)
 LONG_SETTLED = 2.0
 
-# constraint brackets (passing, failing), D's 50% point before (setup) or after (hold) CLK's
+# constraint brackets (passing, failing), D's or RESET_B's 50% point before (setup, recovery)
+# or after (hold, removal) CLK's
 SETUP_BRACKET = (LONG_SETTLED, -0.5)
 HOLD_BRACKET = (1.0, -LONG_SETTLED)
+BRACKETS = {"setup": SETUP_BRACKET, "recovery": SETUP_BRACKET, "hold": HOLD_BRACKET, "removal": HOLD_BRACKET}
 
 
 class CharacteriseError(RuntimeError):
@@ -105,14 +110,29 @@ class Kind:
     name: str
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
+    function: str = ""
+    sense: str = ""
+    reset: str = ""
+    inverted: str = ""
+
+    @property
+    def held(self) -> dict[str, int]:
+        """Inputs that stay at one level through every arc, pin and D constraint point."""
+        return {self.reset: 1} if self.reset else {}
 
 
+# A reset flop's RESET_B is active low and clears Q; an output named by inverted carries !Q.
 KINDS = {
     "tap": Kind("tap", (), ()),
-    "combinational": Kind("combinational", ("A",), ("Y",)),
+    "combinational": Kind("combinational", ("A",), ("Y",), "!A", "negative_unate"),
+    "buffer": Kind("combinational", ("A",), ("X",), "A", "positive_unate"),
     "flop": Kind("flop", ("D", "CLK"), ("Q",)),
+    "reset_flop": Kind("flop", ("D", "CLK", "RESET_B"), ("Q",), reset="RESET_B"),
+    "reset_flop_inverted": Kind("flop", ("D", "CLK", "RESET_B"), ("Q", "Q_N"), reset="RESET_B", inverted="Q_N"),
 }
-CELL_KINDS = {"tap_1": "tap", "inv_1": "combinational", "tgff_1": "flop", "acff_1": "flop", "acssff_1": "flop"}
+CELL_KINDS = {"tap_1": "tap", "inv_1": "combinational", "tgff_1": "flop", "acff_1": "flop", "acssff_1": "flop",
+              "sg13g2_inv_1": "combinational", "sg13g2_buf_2": "buffer", "sg13g2_dfrbpq_1": "reset_flop",
+              "sg13g2_dfrbp_1": "reset_flop_inverted"}
 POWER = ("VDD", "VSS")
 
 
@@ -198,7 +218,8 @@ def subcircuit_ports(text: str, cell: str) -> list[str]:
 
 def make_job(cell: str, corner: str, folder: Path = EXTRACTED) -> Job:
     if cell not in CELL_KINDS:
-        raise CharacteriseError(f"{cell} is not a drawn cell ({', '.join(CELLS)})")
+        raise CharacteriseError(f"{cell} is not a drawn cell ({', '.join(CELLS)}) or a characterised kit cell "
+                                f"({', '.join(KIT_CELLS)})")
     kind = KINDS[CELL_KINDS[cell]]
     path = Path(folder) / f"{cell}.spice"
     if not path.is_file():
@@ -216,6 +237,11 @@ def make_job(cell: str, corner: str, folder: Path = EXTRACTED) -> Job:
 
 # runs
 
+def lasting(corners: list[tuple[float, float]], stop: float) -> list[tuple[float, float]]:
+    """A PWL needs two corners, so a pin that never moves gets its level again at the stop."""
+    return corners if len(corners) > 1 else corners + [(stop, corners[0][1])]
+
+
 def render(job: Job, include: str, points: list[Point], tables: dict[str, str]) -> str:
     if not DECK.is_file():
         raise CharacteriseError(f"no deck template at {DECK}")
@@ -226,7 +252,7 @@ def render(job: Job, include: str, points: list[Point], tables: dict[str, str]) 
     vectors = [f"v({net})" for net in inputs + outputs] + ["i(vvdd)"] + [f"i(v{net})" for net in inputs]
     rendered = [{
         "name": point.name,
-        "sources": {pin.lower(): " ".join(f"{t:.6f}n {v:.6g}" for t, v in corners)
+        "sources": {pin.lower(): " ".join(f"{t:.6f}n {v:.6g}" for t, v in lasting(corners, point.stop))
                     for pin, corners in point.corners.items()},
         "loads": {pin.lower(): f"{load:g}p" for pin, load in point.loads.items()},
         "step": f"{point.step:g}n",
@@ -315,8 +341,9 @@ class Arc:
 
 
 def output_edge(wave: Waveform, vdd: float, edge: Edge, output: str, direction: str,
-                load: float, leakage: float) -> Arc:
-    """Delay, 20-80% transition and internal energy (fJ) of one output edge caused by an input edge."""
+                load: float, leakage: float, charged: float | None = None) -> Arc:
+    """Delay, 20-80% transition and internal energy (fJ) of one output edge caused by an input edge.
+    charged is the load that the edge charges from VDD, by default the output's own when it rises."""
     what = f"{output} {direction} after {edge.pin} {edge.direction} at {edge.start:.3f} ns"
     rising = direction == "rise"
     level_near(wave, output, edge.start, 0 if rising else 1, vdd, SETTLED, what)
@@ -329,8 +356,9 @@ def output_edge(wave: Waveform, vdd: float, edge: Edge, output: str, direction: 
     low = waveform.crossing(time, out, SLEW_LOW * vdd, direction, start, end)
     high = waveform.crossing(time, out, SLEW_HIGH * vdd, direction, start, end)
     energy = supplied(wave, vdd, edge.start, edge.end) - leakage * 1e-9 * (end - start)
-    if rising:
-        energy -= load * 1e-12 * vdd ** 2
+    if charged is None:
+        charged = load if rising else 0.0
+    energy -= charged * 1e-12 * vdd ** 2
     return Arc((time_out - time_in) * 1e9, abs(high - low) * 1e9, energy * 1e15)
 
 
@@ -353,17 +381,47 @@ def static_power(wave: Waveform, vdd: float, window: tuple[float, float]) -> flo
 
 # points
 
-def inverter_point(slew: float, load: float, vdd: float) -> Point:
+def inverter_point(slew: float, load: float, vdd: float, kind: Kind = KINDS["combinational"]) -> Point:
+    """A rises and then falls, and the edges are named by the output's direction."""
     stimulus = Stimulus({"A": 0}, vdd)
-    fall = stimulus.edge("A", slew, INVERTER_SETTLE)
-    rise = stimulus.edge("A", slew, INVERTER_SETTLE)
-    return Point(f"arc_{slew:g}_{load:g}", stimulus.corners, {"Y": load}, stimulus.now,
-                 ARC_STEP["combinational"], {"fall": fall, "rise": rise})
+    first = stimulus.edge("A", slew, INVERTER_SETTLE)
+    second = stimulus.edge("A", slew, INVERTER_SETTLE)
+    edges = {"rise": first, "fall": second} if kind.sense == "positive_unate" else {"fall": first, "rise": second}
+    return Point(f"arc_{slew:g}_{load:g}", stimulus.corners, {kind.outputs[0]: load}, stimulus.now,
+                 ARC_STEP["combinational"], edges)
 
 
-def flop_point(slew: float, load: float, vdd: float) -> Point:
-    """Q rises on one CLK edge and falls on the next, each with D settled and Q at the other rail."""
-    stimulus = Stimulus({"D": 0, "CLK": 0}, vdd)
+# side states (CLK, D) of the clear arc, each entered with Q at 1
+CLEAR_STATES = ("c1d1", "c1d0", "c0d1", "c0d0")
+
+
+def clear_edges(stimulus: Stimulus, slew: float) -> dict[str, Edge]:
+    """RESET_B falls once in each side state, from D 0, CLK 1 and Q 0, and is released after."""
+
+    def capture_one() -> None:
+        if stimulus.levels["CLK"]:
+            stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
+        if not stimulus.levels["D"]:
+            stimulus.edge("D", PRESET_SLEW, DATA_SETTLE)
+        stimulus.edge("CLK", PRESET_SLEW, CLOCK_SETTLE)
+
+    edges = {}
+    for state in CLEAR_STATES:
+        capture_one()
+        clock, data = int(state[1]), int(state[3])
+        if stimulus.levels["CLK"] != clock:
+            stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
+        if stimulus.levels["D"] != data:
+            stimulus.edge("D", PRESET_SLEW, DATA_SETTLE)
+        edges[f"clear_{state}"] = stimulus.edge("RESET_B", slew, CLOCK_SETTLE)
+        stimulus.edge("RESET_B", PRESET_SLEW, QUIET_SETTLE)
+    return edges
+
+
+def flop_point(slew: float, load: float, vdd: float, kind: Kind = KINDS["flop"]) -> Point:
+    """Q rises on one CLK edge and falls on the next, each with D settled and Q at the other rail.
+    A reset flop then clears Q in every side state, at the same slew."""
+    stimulus = Stimulus({"D": 0, "CLK": 0, **kind.held}, vdd)
     stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
     stimulus.edge("CLK", slew, QUIET_SETTLE)
     stimulus.edge("D", DATA_SLEW, DATA_SETTLE)
@@ -371,13 +429,32 @@ def flop_point(slew: float, load: float, vdd: float) -> Point:
     stimulus.edge("CLK", slew, QUIET_SETTLE)
     stimulus.edge("D", DATA_SLEW, DATA_SETTLE)
     fall = stimulus.edge("CLK", slew, CLOCK_SETTLE)
-    return Point(f"arc_{slew:g}_{load:g}", stimulus.corners, {"Q": load}, stimulus.now,
-                 ARC_STEP["flop"], {"rise": rise, "fall": fall})
+    edges = {"rise": rise, "fall": fall}
+    if kind.reset:
+        edges |= clear_edges(stimulus, slew)
+    loads = {output: load for output in kind.outputs}
+    return Point(f"arc_{slew:g}_{load:g}", stimulus.corners, loads, stimulus.now, ARC_STEP["flop"], edges)
 
 
-def flop_pin_point(slew: float, vdd: float) -> Point:
+def reset_pin_point(slew: float, vdd: float) -> Point:
+    """RESET_B falls and rises with Q already cleared, in every (CLK, D) state."""
+    stimulus = Stimulus({"D": 0, "CLK": 0, "RESET_B": 0}, vdd)
+    stimulus.wait(QUIET_SETTLE)
+    edges = {}
+    for state in CLEAR_STATES:
+        clock, data = int(state[1]), int(state[3])
+        if stimulus.levels["CLK"] != clock:
+            stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
+        if stimulus.levels["D"] != data:
+            stimulus.edge("D", PRESET_SLEW, DATA_SETTLE)
+        edges[f"reset_rise_{state}"] = stimulus.edge("RESET_B", slew, DATA_SETTLE)
+        edges[f"reset_fall_{state}"] = stimulus.edge("RESET_B", slew, DATA_SETTLE)
+    return Point(f"reset_pins_{slew:g}", stimulus.corners, {"Q": PIN_LOAD}, stimulus.now, ARC_STEP["flop"], edges)
+
+
+def flop_pin_point(slew: float, vdd: float, kind: Kind = KINDS["flop"]) -> Point:
     """CLK toggles with D equal to Q, and D toggles with CLK high and with CLK low, Q never moving."""
-    stimulus = Stimulus({"D": 0, "CLK": 0}, vdd)
+    stimulus = Stimulus({"D": 0, "CLK": 0, **kind.held}, vdd)
     edges = {}
     stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
     edges["clk_fall_d0"] = stimulus.edge("CLK", slew, QUIET_SETTLE)
@@ -391,7 +468,8 @@ def flop_pin_point(slew: float, vdd: float) -> Point:
     edges["clk_rise_d1"] = stimulus.edge("CLK", slew, QUIET_SETTLE)
     stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
     edges["d_fall_clk0"] = stimulus.edge("D", slew, DATA_SETTLE)
-    return Point(f"pins_{slew:g}", stimulus.corners, {"Q": PIN_LOAD}, stimulus.now, ARC_STEP["flop"], edges)
+    loads = {output: PIN_LOAD for output in kind.outputs}
+    return Point(f"pins_{slew:g}", stimulus.corners, loads, stimulus.now, ARC_STEP["flop"], edges)
 
 
 # Q level of each input-pin edge of flop_pin_point
@@ -407,10 +485,55 @@ STATES = {
 }
 
 
+def state_name(kind: Kind, clock: int, data: int, reset: int, q: int) -> str:
+    """A reset flop's state as the kit's Liberty writes it, with the stored value."""
+    names = [("CLK", clock), ("D", data), (kind.reset, reset), ("Q", q)]
+    if kind.inverted:
+        names.append((kind.inverted, 1 - q))
+    return " & ".join(name if level else f"!{name}" for name, level in names)
+
+
+# (CLK, D, RESET_B, Q) of each reset flop state in the order that the leakage run enters it
+RESET_STATES = ((0, 0, 0, 0), (0, 1, 0, 0), (1, 1, 0, 0), (1, 0, 0, 0), (1, 0, 1, 0), (1, 1, 1, 0),
+                (0, 1, 1, 0), (1, 1, 1, 1), (1, 0, 1, 1), (0, 0, 1, 1), (0, 1, 1, 1), (0, 0, 1, 0))
+
+
+def states(kind: Kind) -> list[tuple[str, dict[str, int]]]:
+    if kind.name == "combinational":
+        low = int(kind.sense == "negative_unate")
+        return [("!A", {kind.outputs[0]: low}), ("A", {kind.outputs[0]: 1 - low})]
+    if not kind.reset:
+        return STATES[kind.name]
+    found = []
+    for clock, data, reset, q in RESET_STATES:
+        levels = {"Q": q} | ({kind.inverted: 1 - q} if kind.inverted else {})
+        found.append((state_name(kind, clock, data, reset, q), levels))
+    return found
+
+
+def reset_leakage_stimulus(kind: Kind, vdd: float) -> tuple[Stimulus, dict[str, float]]:
+    """Every state of RESET_STATES in turn. The step from the one before is a single input edge,
+    except for the last, which takes Q to 0 through a rising CLK with D at 0."""
+    stimulus = Stimulus({"D": 0, "CLK": 0, kind.reset: 0}, vdd)
+    ends = {state_name(kind, *RESET_STATES[0]): stimulus.wait(DWELL)}
+    pins = ("CLK", "D", kind.reset)
+    for before, after in zip(RESET_STATES, RESET_STATES[1:]):
+        changed = [pin for pin, old, new in zip(pins, before, after) if old != new]
+        if changed != ["CLK"] and before[3] != after[3]:
+            stimulus.edge("D", PRESET_SLEW, DATA_SETTLE)
+            stimulus.edge("CLK", PRESET_SLEW, CLOCK_SETTLE)
+            changed = ["CLK"]
+        stimulus.edge(changed[0], PRESET_SLEW, DWELL)
+        ends[state_name(kind, *after)] = stimulus.now
+    return stimulus, ends
+
+
 def leakage_point(kind: Kind, vdd: float) -> Point:
     """Every static input state held for DWELL ns, read over the last DWELL_AVERAGE ns of each."""
     ends = {}
-    if kind.name == "flop":
+    if kind.reset:
+        stimulus, ends = reset_leakage_stimulus(kind, vdd)
+    elif kind.name == "flop":
         stimulus = Stimulus({"D": 0, "CLK": 0}, vdd)
         stimulus.edge("CLK", PRESET_SLEW, DWELL)
         ends["!D & CLK"] = stimulus.now
@@ -437,7 +560,7 @@ def leakage_point(kind: Kind, vdd: float) -> Point:
 
 def leakage(wave: Waveform, point: Point, kind: Kind, vdd: float) -> list[dict]:
     rows = []
-    for when, outputs in STATES[kind.name]:
+    for when, outputs in states(kind):
         start, end = point.windows[when]
         for pin, level in outputs.items():
             level_near(wave, pin, start, level, vdd, SETTLED, f"leakage state '{when}'")
@@ -450,15 +573,39 @@ def leakage(wave: Waveform, point: Point, kind: Kind, vdd: float) -> list[dict]:
 
 def arc_point(job: Job, slew: float, load: float) -> Point:
     if job.kind.name == "combinational":
-        return inverter_point(slew, load, job.vdd)
-    return flop_point(slew, load, job.vdd)
+        return inverter_point(slew, load, job.vdd, job.kind)
+    return flop_point(slew, load, job.vdd, job.kind)
+
+
+def slowest_arc(arcs: dict[str, Arc]) -> Arc:
+    """The arc of the side state with the largest delay."""
+    if not arcs:
+        raise CharacteriseError("no side state to choose from")
+    return max(arcs.values(), key=lambda arc: arc.delay)
 
 
 def arc_figures(job: Job, wave: Waveform, point: Point, leak: float) -> dict[str, Arc]:
-    output = job.kind.outputs[0]
+    """Every arc of a point by output direction: rise and fall of the first output, inverted_rise and
+    inverted_fall of the complement, and the clear (and preset) edges of RESET_B."""
+    kind, vdd = job.kind, job.vdd
+    output = kind.outputs[0]
     load = point.loads[output]
-    return {direction: output_edge(wave, job.vdd, point.edges[direction], output, direction, load, leak)
-            for direction in ("rise", "fall")}
+    # with a complement one of the two outputs always rises, and both carry the same load
+    charged = load if kind.inverted else None
+    found = {direction: output_edge(wave, vdd, point.edges[direction], output, direction, load, leak, charged)
+             for direction in ("rise", "fall")}
+    if kind.inverted:
+        for direction, edge in (("rise", "fall"), ("fall", "rise")):
+            found[f"inverted_{direction}"] = output_edge(wave, vdd, point.edges[edge], kind.inverted, direction,
+                                                         load, leak, charged)
+    if kind.reset:
+        found["clear"] = slowest_arc({state: output_edge(wave, vdd, point.edges[f"clear_{state}"], output, "fall",
+                                                         load, leak, charged) for state in CLEAR_STATES})
+        if kind.inverted:
+            found["preset"] = slowest_arc({state: output_edge(wave, vdd, point.edges[f"clear_{state}"],
+                                                              kind.inverted, "rise", load, leak, charged)
+                                           for state in CLEAR_STATES})
+    return found
 
 
 TABLE_FIGURES = {
@@ -492,7 +639,7 @@ def misses(grid: dict[tuple[float, float], dict[str, Arc]], checked: dict[tuple[
         low, high = interval
         ends = ([grid[(low, load)], grid[(high, load)]] if axis == "slew"
                 else [grid[(slew, low)], grid[(slew, high)]])
-        for direction, figure in TABLE_FIGURES.values():
+        for direction, figure in itertools.product(checked[(slew, load)], ("delay", "transition")):
             value = getattr(checked[(slew, load)][direction], figure)
             line = (getattr(ends[0][direction], figure) + getattr(ends[1][direction], figure)) / 2
             ratio = abs(value - line) / max(BEND_SHARE * abs(value), BEND_FLOOR)
@@ -530,8 +677,10 @@ def tables_task(runner: Runner, job: Job, folder: Path) -> dict:
         rows = leakage(runner.simulate(job, folder, "leakage", [leak_point])["leakage"], leak_point, job.kind, vdd)
         return {"leakage": rows, "leakage_average": rows[0]["value"]}
     grid_points = {(slew, load): arc_point(job, slew, load) for slew in SLEWS for load in LOADS}
-    pin_points = {slew: flop_pin_point(slew, vdd) for slew in SLEWS} if job.kind.name == "flop" else {}
-    waves = runner.simulate(job, folder, "tables", [leak_point, *grid_points.values(), *pin_points.values()])
+    pin_points = {slew: flop_pin_point(slew, vdd, job.kind) for slew in SLEWS} if job.kind.name == "flop" else {}
+    reset_points = {slew: reset_pin_point(slew, vdd) for slew in SLEWS} if job.kind.reset else {}
+    waves = runner.simulate(job, folder, "tables", [leak_point, *grid_points.values(), *pin_points.values(),
+                                                    *reset_points.values()])
 
     rows = leakage(waves["leakage"], leak_point, job.kind, vdd)
     average = sum(row["value"] for row in rows) / len(rows)
@@ -542,13 +691,16 @@ def tables_task(runner: Runner, job: Job, folder: Path) -> dict:
     if job.kind.name == "combinational":
         point = grid_points[(PIN_SLEW, PIN_LOAD)]
         wave = waves[point.name]
-        result["pins"] = {"A": capacitance([pin_charge(wave, point.edges["fall"])],
-                                           [pin_charge(wave, point.edges["rise"])], vdd)}
+        rising, falling = sorted(point.edges.values(), key=lambda edge: edge.direction != "rise")
+        result["pins"] = {"A": capacitance([pin_charge(wave, rising)], [pin_charge(wave, falling)], vdd)}
         result["pin_power"] = {}
     else:
         figures = {slew: {name: input_edge(waves[point.name], vdd, edge, "Q", PIN_EDGE_Q[name], average)
                           for name, edge in point.edges.items()}
                    for slew, point in pin_points.items()}
+        for slew, point in reset_points.items():
+            figures[slew] |= {name: input_edge(waves[point.name], vdd, edge, "Q", 0, average)
+                              for name, edge in point.edges.items()}
 
         def mean_energy(slew: float, names: tuple[str, str]) -> float:
             return sum(figures[slew][name][0] for name in names) / len(names)
@@ -558,6 +710,9 @@ def tables_task(runner: Runner, job: Job, folder: Path) -> dict:
 
         edges = {"CLK": {"rise": ("clk_rise_d0", "clk_rise_d1"), "fall": ("clk_fall_d0", "clk_fall_d1")},
                  "D": {"rise": ("d_rise_clk0", "d_rise_clk1"), "fall": ("d_fall_clk0", "d_fall_clk1")}}
+        if job.kind.reset:
+            edges[job.kind.reset] = {direction: tuple(f"reset_{direction}_{state}" for state in CLEAR_STATES)
+                                     for direction in ("rise", "fall")}
         result["pins"] = {pin: capacitance(charges(names["rise"]), charges(names["fall"]), vdd)
                           for pin, names in edges.items()}
         result["pin_power"] = {pin: {f"{direction}_power": [mean_energy(slew, names[direction]) for slew in SLEWS]
@@ -591,7 +746,10 @@ def tables_task(runner: Runner, job: Job, folder: Path) -> dict:
     return result
 
 
-# setup and hold
+# setup and hold, recovery and removal
+
+RESET_CHECKS = ("recovery", "removal")
+
 
 @dataclass(frozen=True)
 class Search:
@@ -602,20 +760,46 @@ class Search:
 
     @property
     def value(self) -> int:
-        """The value Q must take: the new D for setup, the D sampled before it changes for hold."""
+        """The value Q must take: the new D for setup, the D sampled before it changes for hold,
+        1 from D at 1 for recovery and the cleared 0 for removal."""
         rising = self.edge == "rise"
+        if self.check in RESET_CHECKS:
+            return int(self.check == "recovery")
         return int(rising) if self.check == "setup" else int(not rising)
 
     @property
+    def pin(self) -> str:
+        return "RESET_B" if self.check in RESET_CHECKS else "D"
+
+    @property
     def name(self) -> str:
-        return f"{self.check} {self.edge} D {self.data_slew:g} CLK {self.clock_slew:g}"
+        return f"{self.check} {self.edge} {self.pin} {self.data_slew:g} CLK {self.clock_slew:g}"
 
 
-def constraint_point(constraint: Search, offset: float, vdd: float, name: str) -> Point:
+def release_point(constraint: Search, offset: float, vdd: float, name: str) -> Point:
+    """Q is cleared with D at 1, then RESET_B rises offset ns before the rising CLK (recovery) or
+    after it (removal)."""
+    stimulus = Stimulus({"D": 1, "CLK": 0, constraint.pin: 0}, vdd)
+    stimulus.edge("CLK", PRESET_SLEW, PRESET_HIGH)
+    stimulus.edge("CLK", PRESET_SLEW, 0.1)
+    clock_ramp = constraint.clock_slew * RAMP_PER_SLEW
+    reset_ramp = constraint.data_slew * RAMP_PER_SLEW
+    before = offset if constraint.check == "recovery" else -offset
+    clock = stimulus.now + max(before + reset_ramp / 2, clock_ramp / 2)
+    release = stimulus.edge(constraint.pin, constraint.data_slew, GLITCH_WATCH, at=clock - before - reset_ramp / 2)
+    test = stimulus.edge("CLK", constraint.clock_slew, CONSTRAINT_SETTLE, at=clock - clock_ramp / 2)
+    return Point(name, stimulus.corners, {"Q": CONSTRAINT_LOAD}, max(test.end, release.end), CONSTRAINT_STEP,
+                 {"test": test})
+
+
+def constraint_point(constraint: Search, offset: float, vdd: float, name: str,
+                     kind: Kind = KINDS["flop"]) -> Point:
     """Q is preset to the other value, then CLK rises with D changing offset ns before it (setup)
     or after it (hold). Hold probes first take D to the sampled value LONG_SETTLED ns ahead."""
+    if constraint.check in RESET_CHECKS:
+        return release_point(constraint, offset, vdd, name)
     value = constraint.value
-    stimulus = Stimulus({"D": 1 - value, "CLK": 0}, vdd)
+    stimulus = Stimulus({"D": 1 - value, "CLK": 0, **kind.held}, vdd)
     stimulus.edge("CLK", PRESET_SLEW, PRESET_HIGH)
     stimulus.edge("CLK", PRESET_SLEW, 0.1)
     clock_ramp = constraint.clock_slew * RAMP_PER_SLEW
@@ -634,9 +818,11 @@ def constraint_point(constraint: Search, offset: float, vdd: float, name: str) -
     return Point(name, stimulus.corners, {"Q": CONSTRAINT_LOAD}, stop, CONSTRAINT_STEP, {"test": test})
 
 
-def reference_point(clock_slew: float, value: int, vdd: float) -> Point:
-    constraint = Search("setup", "rise" if value else "fall", DATA_SLEW, clock_slew)
-    return constraint_point(constraint, LONG_SETTLED, vdd, f"reference_{clock_slew:g}_{value}")
+def reference_point(clock_slew: float, value: int, vdd: float, kind: Kind = KINDS["flop"],
+                    check: str = "setup") -> Point:
+    constraint = Search(check, "rise" if value else "fall", DATA_SLEW, clock_slew)
+    suffix = "" if check == "setup" else f"_{check}"
+    return constraint_point(constraint, LONG_SETTLED, vdd, f"reference_{clock_slew:g}_{value}{suffix}", kind)
 
 
 def clock_to_q(wave: Waveform, point: Point, value: int, vdd: float) -> float | None:
@@ -669,7 +855,17 @@ def glitches(wave: Waveform, point: Point, value: int, vdd: float) -> bool:
     return max(abs(low - value * vdd), abs(high - value * vdd)) > GLITCH * vdd
 
 
+def stays(wave: Waveform, point: Point, value: int, vdd: float) -> bool:
+    """Whether Q, at the value when the test edge starts, stays within GLITCH of it to the end."""
+    test = point.edges["test"]
+    level_near(wave, "Q", test.start, value, vdd, CORRECT, "level before the test edge")
+    low, high = waveform.span(*volts(wave, "Q"), test.start * 1e-9, point.stop * 1e-9)
+    return max(abs(low - value * vdd), abs(high - value * vdd)) <= GLITCH * vdd
+
+
 def works(wave: Waveform, point: Point, constraint: Search, reference: float, vdd: float) -> bool:
+    if constraint.check == "removal":
+        return stays(wave, point, constraint.value, vdd)
     delay = clock_to_q(wave, point, constraint.value, vdd)
     if delay is None or search.pushed_out(delay, reference, PUSH_OUT):
         return False
@@ -677,32 +873,39 @@ def works(wave: Waveform, point: Point, constraint: Search, reference: float, vd
 
 
 def constraints_task(runner: Runner, job: Job, folder: Path) -> dict[tuple[str, str], list[list[float]]]:
-    """Setup and hold of both D edges over D and CLK slews, all searches bisected side by side."""
-    vdd = job.vdd
+    """Setup and hold of both D edges over D and CLK slews, and recovery and removal of a reset over
+    RESET_B and CLK slews, all searches bisected side by side."""
+    vdd, kind = job.vdd, job.kind
     constraints = [Search(check, edge, data_slew, clock_slew)
                    for check in ("setup", "hold") for edge in ("rise", "fall")
                    for data_slew in CONSTRAINT_SLEWS for clock_slew in CONSTRAINT_SLEWS]
-    brackets = [Bracket(constraint.name, *(SETUP_BRACKET if constraint.check == "setup" else HOLD_BRACKET))
-                for constraint in constraints]
-    references: dict[tuple[float, int], float] = {}
+    if kind.reset:
+        constraints += [Search(check, "rise", data_slew, clock_slew) for check in RESET_CHECKS
+                        for data_slew in CONSTRAINT_SLEWS for clock_slew in CONSTRAINT_SLEWS]
+    brackets = [Bracket(constraint.name, *BRACKETS[constraint.check]) for constraint in constraints]
+    # clock-to-Q with D (setup) or RESET_B (recovery) long settled, by CLK slew and Q value
+    references: dict[tuple[str, float, int], float] = {}
+    wanted = [("setup", slew, value) for slew in CONSTRAINT_SLEWS for value in (0, 1)]
+    if kind.reset:
+        wanted += [("recovery", slew, 1) for slew in CONSTRAINT_SLEWS]
     steps = itertools.count()
 
     def judge(offsets: list[float]) -> list[bool]:
         probes = [(constraints[index % len(constraints)], offset) for index, offset in enumerate(offsets)]
-        points = [constraint_point(constraint, offset, vdd, f"probe_{index}")
+        points = [constraint_point(constraint, offset, vdd, f"probe_{index}", kind)
                   for index, (constraint, offset) in enumerate(probes)]
-        settled = [] if references else [reference_point(slew, value, vdd)
-                                         for slew in CONSTRAINT_SLEWS for value in (0, 1)]
-        waves = runner.simulate(job, folder, f"constraints_{next(steps):02d}", settled + points)
-        for point in settled:
-            slew, value = float(point.name.split("_")[1]), int(point.name.split("_")[2])
+        settled = {} if references else {key: reference_point(key[1], key[2], vdd, kind, key[0]) for key in wanted}
+        waves = runner.simulate(job, folder, f"constraints_{next(steps):02d}", [*settled.values(), *points])
+        for (check, slew, value), point in settled.items():
             delay = clock_to_q(waves[point.name], point, value, vdd)
             if delay is None:
                 raise CharacteriseError(f"{job.cell} at {job.corner.name}: Q does not take {value} "
-                                        f"with D long settled and a CLK slew of {slew:g} ns")
-            references[(slew, value)] = delay
+                                        f"with {'RESET_B' if check == 'recovery' else 'D'} long settled "
+                                        f"and a CLK slew of {slew:g} ns")
+            references[(check, slew, value)] = delay
         return [works(waves[point.name], point, constraint,
-                      references[(constraint.clock_slew, constraint.value)], vdd)
+                      references.get(("recovery" if constraint.check == "recovery" else "setup",
+                                      constraint.clock_slew, constraint.value), 0.0), vdd)
                 for point, (constraint, _) in zip(points, probes)]
 
     try:
@@ -711,10 +914,9 @@ def constraints_task(runner: Runner, job: Job, folder: Path) -> dict[tuple[str, 
         raise CharacteriseError(f"{job.cell} at {job.corner.name}: {exc}") from exc
     found = dict(zip(constraints, values))
     tables = {}
-    for check in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            tables[(check, edge)] = [[found[Search(check, edge, data_slew, clock_slew)]
-                                      for clock_slew in CONSTRAINT_SLEWS] for data_slew in CONSTRAINT_SLEWS]
+    for check, edge in dict.fromkeys((constraint.check, constraint.edge) for constraint in constraints):
+        tables[(check, edge)] = [[found[Search(check, edge, data_slew, clock_slew)]
+                                  for clock_slew in CONSTRAINT_SLEWS] for data_slew in CONSTRAINT_SLEWS]
     return tables
 
 
@@ -730,32 +932,47 @@ def rounded(value):
     return value
 
 
+def kit_lef() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError(f"PDK_ROOT is not set, so the {sim.KIT} LEF can't be found")
+    return Path(root) / sim.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
 def area(cell: str, folder: Path = LEF) -> float:
-    path = Path(folder) / f"{cell}.lef"
+    """Width times height from the cell's LEF in a folder, or from its macro in one library LEF."""
+    path = Path(folder)
+    if not path.is_file():
+        path = path / f"{cell}.lef"
     if not path.is_file():
         raise CharacteriseError(f"no LEF at {path}")
+    inside = False
     for line in path.read_text().splitlines():
         words = line.replace(";", " ").split()
-        if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-            return float(words[1]) * template.ROW_HEIGHT
-    raise CharacteriseError(f"{path} has no SIZE line")
+        if words[:2] in (["MACRO", cell], ["END", cell]):
+            inside = words[0] == "MACRO"
+        elif inside and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            return float(words[1]) * float(words[3])
+    raise CharacteriseError(f"{path} has no SIZE line for {cell}")
 
 
 def arc_tables(tables: dict) -> dict[str, list[list[float]]]:
-    """The four NLDM tables and the arc energy, each the slowest side state's at every point.
+    """The NLDM tables and the energy of every arc, each the slowest side state's at every point.
+    The rise and fall of the first output are named as in Liberty, other arcs by their key.
 
     Every arc of the drawn cells has a single side state (no other input may change), which is
-    the one the tables name by ''."""
+    the one the tables name by ''. The clear arc's side states are taken at each point."""
     grid, slews, loads = tables["grid"], tables["slews"], tables["loads"]
     out = {}
-    for direction in ("rise", "fall"):
-        cell = "cell_rise" if direction == "rise" else "cell_fall"
-        delays = {"": [[grid[(slew, load)][direction].delay for load in loads] for slew in slews]}
-        transitions = {"": [[grid[(slew, load)][direction].transition for load in loads] for slew in slews]}
+    for key in grid[(slews[0], loads[0])]:
+        names = ((f"cell_{key}", f"{key}_transition", f"{key}_power") if key in ("rise", "fall")
+                 else (f"{key}_delay", f"{key}_transition", f"{key}_power"))
+        delays = {"": [[grid[(slew, load)][key].delay for load in loads] for slew in slews]}
+        transitions = {"": [[grid[(slew, load)][key].transition for load in loads] for slew in slews]}
         delay, transition, _ = search.slowest(delays, transitions)
-        out[cell] = delay
-        out[f"{direction}_transition"] = transition
-        out[f"{direction}_power"] = [[grid[(slew, load)][direction].energy for load in loads] for slew in slews]
+        out[names[0]] = delay
+        out[names[1]] = transition
+        out[names[2]] = [[grid[(slew, load)][key].energy for load in loads] for slew in slews]
     return out
 
 
@@ -764,7 +981,7 @@ def record(job: Job, tables: dict | None, constraints: dict | None) -> dict:
         "cell": job.cell, "corner": job.corner.name, "vdd": job.vdd, "temp": job.corner.temp,
         "netlist": str(job.netlist.relative_to(ROOT)) if job.netlist.is_relative_to(ROOT) else str(job.netlist),
         "netlist_sha256": hashlib.sha256(job.text.encode()).hexdigest(),
-        "area_um2": area(job.cell),
+        "area_um2": area(job.cell, kit_lef() if job.cell in KIT_CELLS else LEF),
         "kind": job.kind.name,
         "function": None, "flop": None, "pins": {}, "timing": [], "internal_power": [],
         "leakage": [], "leakage_average": 0.0,
@@ -778,28 +995,55 @@ def record(job: Job, tables: dict | None, constraints: dict | None) -> dict:
 
     found = arc_tables(tables)
     index = {"index_1": tables["slews"], "index_2": tables["loads"]}
-    output = job.kind.outputs[0]
-    related = "A" if job.kind.name == "combinational" else "CLK"
+    kind = job.kind
+    output = kind.outputs[0]
+    related = "A" if kind.name == "combinational" else "CLK"
     arc = {"pin": output, "related_pin": related}
     for name, values in tables["pins"].items():
         data["pins"][name] = {"direction": "input", **({"clock": True} if name == "CLK" else {}), **values}
-    data["pins"][output] = {"direction": "output", "max_capacitance": tables["loads"][-1]}
-    if job.kind.name == "combinational":
-        data["function"] = {output: "!A"}
-        data["timing"].append({**arc, "timing_type": "combinational", "timing_sense": "negative_unate", **index,
+    for pin in kind.outputs:
+        data["pins"][pin] = {"direction": "output", "max_capacitance": tables["loads"][-1]}
+    constraint_index = {"index_1": list(CONSTRAINT_SLEWS), "index_2": list(CONSTRAINT_SLEWS)}
+    if kind.name == "combinational":
+        data["function"] = {output: kind.function}
+        data["timing"].append({**arc, "timing_type": "combinational", "timing_sense": kind.sense, **index,
                                **{name: found[name] for name in TABLE_FIGURES}})
     else:
         data["flop"] = {"clocked_on": "CLK", "next_state": "D", "Q": "IQ"}
         data["timing"].append({**arc, "timing_type": "rising_edge", "timing_sense": "non_unate", **index,
                                **{name: found[name] for name in TABLE_FIGURES}})
+        if kind.reset:
+            data["flop"]["clear"] = f"!{kind.reset}"
+            data["timing"].append({"pin": output, "related_pin": kind.reset, "timing_type": "clear",
+                                   "timing_sense": "positive_unate", **index, "cell_fall": found["clear_delay"],
+                                   "fall_transition": found["clear_transition"]})
+        if kind.inverted:
+            data["flop"][kind.inverted] = "IQN"
+            data["timing"].append({"pin": kind.inverted, "related_pin": "CLK", "timing_type": "rising_edge",
+                                   "timing_sense": "non_unate", **index,
+                                   "cell_rise": found["inverted_rise_delay"],
+                                   "cell_fall": found["inverted_fall_delay"],
+                                   "rise_transition": found["inverted_rise_transition"],
+                                   "fall_transition": found["inverted_fall_transition"]})
+            data["timing"].append({"pin": kind.inverted, "related_pin": kind.reset, "timing_type": "preset",
+                                   "timing_sense": "negative_unate", **index, "cell_rise": found["preset_delay"],
+                                   "rise_transition": found["preset_transition"]})
         for check in ("setup", "hold"):
             data["timing"].append({
                 "pin": "D", "related_pin": "CLK", "timing_type": f"{check}_rising",
                 "index_1": list(CONSTRAINT_SLEWS), "index_2": list(CONSTRAINT_SLEWS),
                 "rise_constraint": constraints[(check, "rise")], "fall_constraint": constraints[(check, "fall")],
             })
+        for check in RESET_CHECKS if kind.reset else ():
+            data["timing"].append({"pin": kind.reset, "related_pin": "CLK", "timing_type": f"{check}_rising",
+                                   **constraint_index, "rise_constraint": constraints[(check, "rise")]})
     data["internal_power"].append({**arc, **index, "rise_power": found["rise_power"],
                                    "fall_power": found["fall_power"]})
+    # the clear edge's energy goes with Q falling, and a rising Q never follows RESET_B
+    if kind.reset:
+        data["internal_power"].append({"pin": output, "related_pin": kind.reset, **index,
+                                       "rise_power": [[0.0 for _ in row] for row in found["clear_power"]],
+                                       "fall_power": found["clear_power"]})
     for pin, power in tables["pin_power"].items():
         data["internal_power"].append({"pin": pin, "index_1": list(SLEWS), **power})
     data["runs"] = {"ngspice_processes": job.processes, "seconds": job.seconds}
@@ -887,25 +1131,46 @@ def characterise(cells: list[str], corners: list[str], jobs: int, out: Path = OU
     return work
 
 
+def kit_libraries(corners: list[str], out: Path, libs: Path = KIT_LIBS) -> list[Path]:
+    """build/lib/kit_CORNER.lib of every corner from the kit cells' JSON."""
+    written = []
+    for corner in corners:
+        text = liberty.write_library(corner, [out / corner / f"{cell}.json" for cell in KIT_CELLS], "kit")
+        path = libs / f"kit_{corner}.lib"
+        write_atomic(path, text)
+        written.append(path)
+    return written
+
+
 def main(argv: list[str] | None = None) -> int:
     workers = len(os.sched_getaffinity(0))
     parser = argparse.ArgumentParser(prog="python3 -m hatch_sizer.characterise",
                                      description="characterise the drawn cells from their extracted netlists")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--kit", action="store_true",
+                        help=f"the kit cells ({', '.join(KIT_CELLS)}) into build/char/kit and build/lib/kit_*.lib")
     parser.add_argument("--jobs", type=int, default=workers, help=f"workers, at most {workers}")
     parser.add_argument("--corners", default="tt,ss")
-    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= workers:
         parser.error(f"--jobs must lie between 1 and {workers}")
+    if args.kit and args.cells:
+        parser.error("--kit characterises every kit cell and takes no cell names")
+    cells = list(KIT_CELLS) if args.kit else args.cells or list(CELLS)
+    out = args.out or (KIT_OUT if args.kit else OUT)
+    corners = args.corners.split(",")
     try:
-        work = characterise(args.cells, args.corners.split(","), args.jobs, args.out)
-    except (CharacteriseError, sim.SimError, WaveformError, netlist.NetlistError) as exc:
+        work = characterise(cells, corners, args.jobs, out)
+        libraries = kit_libraries(corners, out) if args.kit else []
+    except (CharacteriseError, sim.SimError, WaveformError, netlist.NetlistError, liberty.LibertyError) as exc:
         print(f"characterise: {exc}", file=sys.stderr)
         return 1
     for job in work:
         print(f"  {job.cell} {job.corner.name}: {job.processes} ngspice processes, {job.seconds:.0f} s"
               + (f", {job.notes}" if job.notes else ""))
+    for path in libraries:
+        print(f"  wrote {path}")
     return 0
 
 
