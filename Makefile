@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hatch.toml
 CELLS ?=
 
-.PHONY: all setup cells extract char libs libviews block views picture unit signoff test clean
+.PHONY: all setup cells extract char libs libviews kitlibs kitviews kit block views picture unit signoff test clean
 
 all: cells signoff
 
@@ -19,6 +19,7 @@ $(VENV)/.installed: pyproject.toml
 setup: $(VENV)/.installed
 
 DRAWN := tap_1 inv_1 tgff_1 acff_1 acssff_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
 
 # views of every drawn cell under build/
 cells: setup
@@ -27,6 +28,7 @@ cells: setup
 # netlists with parasitics, the only ones that are characterised
 extract: cells
 	signoff extract $(CONFIG) $(DRAWN)
+	signoff extract signoff/kit.toml $(KIT_CELLS)
 
 # characterisation at tt and ss, then the Liberty of each corner and the models from lib/hatch_tt.lib
 char: extract
@@ -43,6 +45,16 @@ libviews: libs
 	cp build/lib/hatch_tt.lib build/lib/hatch_ss.lib lib/
 	$(PYTHON) -m hatch_sizer.characterise.verilog --lib lib/hatch_tt.lib verilog
 	$(PYTHON) -m hatch_sizer.characterise.table doc/characterisation.rst
+
+# the kit's reference cells through our own characteriser, judged against the kit's Liberty (signoff/kit.toml)
+kitlibs: extract
+	$(PYTHON) -m hatch_sizer.characterise --kit --jobs $(shell nproc)
+
+kitviews: kitlibs
+	cp build/lib/kit_tt.lib build/lib/kit_ss.lib lib/
+
+kit: kitlibs
+	signoff run signoff/kit.toml
 
 # also copy the built Tcl, CDL and LEF over the committed views
 views: setup
@@ -64,7 +76,7 @@ signoff: libs block
 	signoff run $(CONFIG)
 
 # grep exits 1 when no row is left, which is not an error, and 2 when the list is missing
-test: unit signoff
+test: unit signoff kit
 	@echo "open items (signoff/pending):"
 	@status=0; grep -vE '^\s*(#|$$)' signoff/pending || status=$$?; \
 	if [ $$status -eq 1 ]; then echo none; else exit $$status; fi

@@ -11,13 +11,15 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python package in `.venv`, builds every drawn cell from its committed sizes under `build/`, extracts and characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the test block, and runs `signoff run signoff/hatch.toml` |
-| `make test` | the same install, build and characterisation, the unit tests and the whole sign-off run, then prints the open items of `signoff/pending` (or none); `.ci/run` calls it |
+| `make test` | the same install, build and characterisation, the unit tests and the whole sign-off run, then the kit's reference cells through our characteriser and `signoff run signoff/kit.toml`, and prints the open items of `signoff/pending` (or none); `.ci/run` calls it |
 
-The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `openroad`, `yosys`, `sta`, `iverilog`, `vvp`, `patch`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2` and `FLOW_HOME` holding OpenROAD-flow-scripts. The Python packages (numpy, jinja2, liberty-parser, klayout and pytest) come from PyPI through `pyproject.toml`.
+The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `openroad`, `yosys`, `sta`, `iverilog`, `vvp`, `patch`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2` and `FLOW_HOME` holding OpenROAD-flow-scripts. The Python packages (numpy, jinja2, liberty-parser, klayout, matplotlib and pytest) come from PyPI through `pyproject.toml`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/hatch.toml` checks every listed cell (drc with the kit's KLayout deck, abutment in flipped rows, lvs, pex, lef, original, logic, liberty, arcs, the specification rows and the `[[rebuilt]]` views). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, which is where the library stands until every cell of the plan is built.
+
+`signoff/kit.toml` is a second configuration, of kind `models`. It holds the Liberty that our characteriser writes for four of the kit's cells (`sg13g2_inv_1`, `sg13g2_buf_2`, `sg13g2_dfrbpq_1` and `sg13g2_dfrbp_1`, extracted from the kit's GDS) against the kit's own Liberty, and so checks the characteriser with figures that nobody here made.
 
 `signoff/hatch.limits.toml` is the specification (corners, binding and stretch rows, recorded figures). It is a locked copy, made with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff run` compares it with the original itself.
 
@@ -30,6 +32,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `make block` | places and routes `hatch_block` in `build/block/` with OpenROAD-flow-scripts |
 | `make libs` | extraction, characterisation and `build/lib/hatch_tt.lib`, `build/lib/hatch_ss.lib`, `build/verilog/*.v` |
 | `make libviews` | the same, copied over `lib/` and `verilog/`, and the results table of `doc/characterisation.rst` written from them |
+| `make kit` | the kit's reference cells extracted and characterised into `build/lib/kit_tt.lib` and `build/lib/kit_ss.lib`, then `signoff run signoff/kit.toml`; `make kitviews` copies the two over `lib/` |
 | `make picture` | redraws `doc/img/row_inv_1_tap_1.png` from the built GDS |
 | `.venv/bin/python -m hatch_sizer.write tgff_1 acff_1 acssff_1` | the write check of the flops' schematics at tt and ss, with the width margins |
 | `signoff sim signoff/hatch.toml write` | the write bench on the extracted flops, without judging it |
