@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hatch_sizer.build import ROOT
+from hatch_sizer.generated import replace_between
 
 OURS = ["tgff_1", "acff_1", "acssff_1"]
 KIT = ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_1"]
@@ -132,11 +133,10 @@ def render(run: Run, areas: dict[str, float]) -> str:
 
 
 def replace(document: str, table: str) -> str:
-    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
+    updated = replace_between(document, BEGIN, END, table)
+    if updated is None:
         raise ComparisonError("the document has no generated comparison, one begin line and one end line")
-    head, rest = document.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + table + tail
+    return updated
 
 
 def plot(run: Run, out: Path) -> None:

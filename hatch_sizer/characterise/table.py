@@ -12,6 +12,7 @@ from pathlib import Path
 
 from hatch_sizer.characterise.liberty import CellView, LibertyError, Table, read_library, shown
 from hatch_sizer.build import ROOT
+from hatch_sizer.generated import replace_between
 
 FLOPS = ["tgff_1", "acff_1", "acssff_1"]
 CORNERS = ["tt", "ss"]
@@ -98,11 +99,10 @@ def render(table_rows: list[Row]) -> str:
 
 
 def replace(document: str, table: str) -> str:
-    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
+    updated = replace_between(document, BEGIN, END, table)
+    if updated is None:
         raise TableError("the document has no generated table, one begin line and one end line")
-    head, rest = document.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + table + tail
+    return updated
 
 
 def main(argv: list[str] | None = None) -> int:
