@@ -395,6 +395,15 @@ def inverter_point(slew: float, load: float, vdd: float, kind: Kind = KINDS["com
 CLEAR_STATES = ("c1d1", "c1d0", "c0d1", "c0d0")
 
 
+def side_state(stimulus: Stimulus, state: str) -> None:
+    """Move CLK and D to a side state named as in CLEAR_STATES, CLK first."""
+    clock, data = int(state[1]), int(state[3])
+    if stimulus.levels["CLK"] != clock:
+        stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
+    if stimulus.levels["D"] != data:
+        stimulus.edge("D", PRESET_SLEW, DATA_SETTLE)
+
+
 def clear_edges(stimulus: Stimulus, slew: float) -> dict[str, Edge]:
     """RESET_B falls once in each side state, from D 0, CLK 1 and Q 0, and is released after."""
 
@@ -408,11 +417,7 @@ def clear_edges(stimulus: Stimulus, slew: float) -> dict[str, Edge]:
     edges = {}
     for state in CLEAR_STATES:
         capture_one()
-        clock, data = int(state[1]), int(state[3])
-        if stimulus.levels["CLK"] != clock:
-            stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
-        if stimulus.levels["D"] != data:
-            stimulus.edge("D", PRESET_SLEW, DATA_SETTLE)
+        side_state(stimulus, state)
         edges[f"clear_{state}"] = stimulus.edge("RESET_B", slew, CLOCK_SETTLE)
         stimulus.edge("RESET_B", PRESET_SLEW, QUIET_SETTLE)
     return edges
@@ -442,11 +447,7 @@ def reset_pin_point(slew: float, vdd: float) -> Point:
     stimulus.wait(QUIET_SETTLE)
     edges = {}
     for state in CLEAR_STATES:
-        clock, data = int(state[1]), int(state[3])
-        if stimulus.levels["CLK"] != clock:
-            stimulus.edge("CLK", PRESET_SLEW, QUIET_SETTLE)
-        if stimulus.levels["D"] != data:
-            stimulus.edge("D", PRESET_SLEW, DATA_SETTLE)
+        side_state(stimulus, state)
         edges[f"reset_rise_{state}"] = stimulus.edge("RESET_B", slew, DATA_SETTLE)
         edges[f"reset_fall_{state}"] = stimulus.edge("RESET_B", slew, DATA_SETTLE)
     return Point(f"reset_pins_{slew:g}", stimulus.corners, {"Q": PIN_LOAD}, stimulus.now, ARC_STEP["flop"], edges)
