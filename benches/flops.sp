@@ -1,132 +1,87 @@
-* flops: timing, energy per cycle, pin capacitance and leakage of tgff_1, acff_1 and acssff_1
-* benches/flops_post.py reads flops_table.txt and flops_energy_q.txt for setup, hold, D-to-Q and the ratios.
+* flops: timing, energy per cycle, pin capacitance and leakage of tgff_1, acff_1, acssff_1 and the kit's sg13g2_dfrbpq_1 and sg13g2_dfrbp_1
+* benches/flops_post.py reads flops_table.txt and flops_energy_q*.txt for setup, hold, D-to-Q and the ratios.
 
 .param part=1 cell=1
 .param ramp=20p
 
-* part 1: six copies of one cell and a reference copy, CLK and D set by the search below
+* part 1: three copies of one cell, CLK and D set by the search below. The kit's flops have
+* RESET_B tied to their supply and Q_N unloaded.
 .if (part == 1)
 VDD vdd 0 {vdd}
 VCLK clk 0 PWL(0 0 1n 0)
-VDR dr 0 PWL(0 0 1n 0)
 VD0 d0 0 PWL(0 0 1n 0)
 VD1 d1 0 PWL(0 0 1n 0)
 VD2 d2 0 PWL(0 0 1n 0)
-VD3 d3 0 PWL(0 0 1n 0)
-VD4 d4 0 PWL(0 0 1n 0)
-VD5 d5 0 PWL(0 0 1n 0)
-CQR qr 0 5f
 CQ0 q0 0 5f
 CQ1 q1 0 5f
 CQ2 q2 0 5f
-CQ3 q3 0 5f
-CQ4 q4 0 5f
-CQ5 q5 0 5f
 .if (cell == 1)
-XR dr clk qr vdd 0 tgff_1
 X0 d0 clk q0 vdd 0 tgff_1
 X1 d1 clk q1 vdd 0 tgff_1
 X2 d2 clk q2 vdd 0 tgff_1
-X3 d3 clk q3 vdd 0 tgff_1
-X4 d4 clk q4 vdd 0 tgff_1
-X5 d5 clk q5 vdd 0 tgff_1
 .elseif (cell == 2)
-XR dr clk qr vdd 0 acff_1
 X0 d0 clk q0 vdd 0 acff_1
 X1 d1 clk q1 vdd 0 acff_1
 X2 d2 clk q2 vdd 0 acff_1
-X3 d3 clk q3 vdd 0 acff_1
-X4 d4 clk q4 vdd 0 acff_1
-X5 d5 clk q5 vdd 0 acff_1
-.else
-XR dr clk qr vdd 0 acssff_1
+.elseif (cell == 3)
 X0 d0 clk q0 vdd 0 acssff_1
 X1 d1 clk q1 vdd 0 acssff_1
 X2 d2 clk q2 vdd 0 acssff_1
-X3 d3 clk q3 vdd 0 acssff_1
-X4 d4 clk q4 vdd 0 acssff_1
-X5 d5 clk q5 vdd 0 acssff_1
+.elseif (cell == 4)
+X0 q0 clk d0 vdd vdd 0 sg13g2_dfrbpq_1
+X1 q1 clk d1 vdd vdd 0 sg13g2_dfrbpq_1
+X2 q2 clk d2 vdd vdd 0 sg13g2_dfrbpq_1
+.else
+X0 q0 q0n clk d0 vdd vdd 0 sg13g2_dfrbp_1
+X1 q1 q1n clk d1 vdd vdd 0 sg13g2_dfrbp_1
+X2 q2 q2n clk d2 vdd vdd 0 sg13g2_dfrbp_1
 .endif
 
 .elseif (part == 2)
-* driver inputs: CLK rises at 1 ns and every 2 ns after, D moves 0.5 ns after a rising CLK, on
-* every cycle (100%), every tenth cycle from 13.5 ns (10%) or never (0%)
+* CLK rises at 1 ns and every 2 ns after. The control section sets D for each activity.
 VCKIN ckin 0 PULSE({vdd} 0 {1n-ramp/2} {ramp} {ramp} {1n-ramp} 2n)
-VDIN0 din0 0 {vdd}
-VDIN10 din10 0 PULSE({vdd} 0 {13.5n-ramp/2} {ramp} {ramp} {20n-ramp} 40n)
-VDIN100 din100 0 PULSE({vdd} 0 {3.5n-ramp/2} {ramp} {ramp} {2n-ramp} 4n)
+VDIN din 0 PULSE({vdd} 0 1u {ramp} {ramp} 1u 2u)
 
 * drivers with nothing attached
-VBARE0 bare0 0 {vdd}
-XBCK0 ckin bck0 bare0 0 inv_1
-XBD0 din0 bd0 bare0 0 inv_1
-VBARE10 bare10 0 {vdd}
-XBCK10 ckin bck10 bare10 0 inv_1
-XBD10 din10 bd10 bare10 0 inv_1
-VBARE100 bare100 0 {vdd}
-XBCK100 ckin bck100 bare100 0 inv_1
-XBD100 din100 bd100 bare100 0 inv_1
+VBARE bare 0 {vdd}
+XBCK ckin bck bare 0 inv_1
+XBD din bd bare 0 inv_1
 
 * each flop with its own supply and drivers
-VF0tgff_1 f0tgff_1 0 {vdd}
-VR0tgff_1 r0tgff_1 0 {vdd}
-XCK0tgff_1 ckin ck0tgff_1 r0tgff_1 0 inv_1
-XD0tgff_1 din0 d0tgff_1 r0tgff_1 0 inv_1
-XF0tgff_1 d0tgff_1 ck0tgff_1 q0tgff_1 f0tgff_1 0 tgff_1
-CQ0tgff_1 q0tgff_1 0 5f
-VF10tgff_1 f10tgff_1 0 {vdd}
-VR10tgff_1 r10tgff_1 0 {vdd}
-XCK10tgff_1 ckin ck10tgff_1 r10tgff_1 0 inv_1
-XD10tgff_1 din10 d10tgff_1 r10tgff_1 0 inv_1
-XF10tgff_1 d10tgff_1 ck10tgff_1 q10tgff_1 f10tgff_1 0 tgff_1
-CQ10tgff_1 q10tgff_1 0 5f
-VF100tgff_1 f100tgff_1 0 {vdd}
-VR100tgff_1 r100tgff_1 0 {vdd}
-XCK100tgff_1 ckin ck100tgff_1 r100tgff_1 0 inv_1
-XD100tgff_1 din100 d100tgff_1 r100tgff_1 0 inv_1
-XF100tgff_1 d100tgff_1 ck100tgff_1 q100tgff_1 f100tgff_1 0 tgff_1
-CQ100tgff_1 q100tgff_1 0 5f
-
-VF0acff_1 f0acff_1 0 {vdd}
-VR0acff_1 r0acff_1 0 {vdd}
-XCK0acff_1 ckin ck0acff_1 r0acff_1 0 inv_1
-XD0acff_1 din0 d0acff_1 r0acff_1 0 inv_1
-XF0acff_1 d0acff_1 ck0acff_1 q0acff_1 f0acff_1 0 acff_1
-CQ0acff_1 q0acff_1 0 5f
-VF10acff_1 f10acff_1 0 {vdd}
-VR10acff_1 r10acff_1 0 {vdd}
-XCK10acff_1 ckin ck10acff_1 r10acff_1 0 inv_1
-XD10acff_1 din10 d10acff_1 r10acff_1 0 inv_1
-XF10acff_1 d10acff_1 ck10acff_1 q10acff_1 f10acff_1 0 acff_1
-CQ10acff_1 q10acff_1 0 5f
-VF100acff_1 f100acff_1 0 {vdd}
-VR100acff_1 r100acff_1 0 {vdd}
-XCK100acff_1 ckin ck100acff_1 r100acff_1 0 inv_1
-XD100acff_1 din100 d100acff_1 r100acff_1 0 inv_1
-XF100acff_1 d100acff_1 ck100acff_1 q100acff_1 f100acff_1 0 acff_1
-CQ100acff_1 q100acff_1 0 5f
-
-VF0acssff_1 f0acssff_1 0 {vdd}
-VR0acssff_1 r0acssff_1 0 {vdd}
-XCK0acssff_1 ckin ck0acssff_1 r0acssff_1 0 inv_1
-XD0acssff_1 din0 d0acssff_1 r0acssff_1 0 inv_1
-XF0acssff_1 d0acssff_1 ck0acssff_1 q0acssff_1 f0acssff_1 0 acssff_1
-CQ0acssff_1 q0acssff_1 0 5f
-VF10acssff_1 f10acssff_1 0 {vdd}
-VR10acssff_1 r10acssff_1 0 {vdd}
-XCK10acssff_1 ckin ck10acssff_1 r10acssff_1 0 inv_1
-XD10acssff_1 din10 d10acssff_1 r10acssff_1 0 inv_1
-XF10acssff_1 d10acssff_1 ck10acssff_1 q10acssff_1 f10acssff_1 0 acssff_1
-CQ10acssff_1 q10acssff_1 0 5f
-VF100acssff_1 f100acssff_1 0 {vdd}
-VR100acssff_1 r100acssff_1 0 {vdd}
-XCK100acssff_1 ckin ck100acssff_1 r100acssff_1 0 inv_1
-XD100acssff_1 din100 d100acssff_1 r100acssff_1 0 inv_1
-XF100acssff_1 d100acssff_1 ck100acssff_1 q100acssff_1 f100acssff_1 0 acssff_1
-CQ100acssff_1 q100acssff_1 0 5f
+VFtgff_1 ftgff_1 0 {vdd}
+VRtgff_1 rtgff_1 0 {vdd}
+XCKtgff_1 ckin cktgff_1 rtgff_1 0 inv_1
+XDtgff_1 din dtgff_1 rtgff_1 0 inv_1
+XFtgff_1 dtgff_1 cktgff_1 qtgff_1 ftgff_1 0 tgff_1
+CQtgff_1 qtgff_1 0 5f
+VFacff_1 facff_1 0 {vdd}
+VRacff_1 racff_1 0 {vdd}
+XCKacff_1 ckin ckacff_1 racff_1 0 inv_1
+XDacff_1 din dacff_1 racff_1 0 inv_1
+XFacff_1 dacff_1 ckacff_1 qacff_1 facff_1 0 acff_1
+CQacff_1 qacff_1 0 5f
+VFacssff_1 facssff_1 0 {vdd}
+VRacssff_1 racssff_1 0 {vdd}
+XCKacssff_1 ckin ckacssff_1 racssff_1 0 inv_1
+XDacssff_1 din dacssff_1 racssff_1 0 inv_1
+XFacssff_1 dacssff_1 ckacssff_1 qacssff_1 facssff_1 0 acssff_1
+CQacssff_1 qacssff_1 0 5f
+VFsg13g2_dfrbpq_1 fsg13g2_dfrbpq_1 0 {vdd}
+VRsg13g2_dfrbpq_1 rsg13g2_dfrbpq_1 0 {vdd}
+XCKsg13g2_dfrbpq_1 ckin cksg13g2_dfrbpq_1 rsg13g2_dfrbpq_1 0 inv_1
+XDsg13g2_dfrbpq_1 din dsg13g2_dfrbpq_1 rsg13g2_dfrbpq_1 0 inv_1
+XFsg13g2_dfrbpq_1 qsg13g2_dfrbpq_1 cksg13g2_dfrbpq_1 dsg13g2_dfrbpq_1 fsg13g2_dfrbpq_1 fsg13g2_dfrbpq_1 0 sg13g2_dfrbpq_1
+CQsg13g2_dfrbpq_1 qsg13g2_dfrbpq_1 0 5f
+VFsg13g2_dfrbp_1 fsg13g2_dfrbp_1 0 {vdd}
+VRsg13g2_dfrbp_1 rsg13g2_dfrbp_1 0 {vdd}
+XCKsg13g2_dfrbp_1 ckin cksg13g2_dfrbp_1 rsg13g2_dfrbp_1 0 inv_1
+XDsg13g2_dfrbp_1 din dsg13g2_dfrbp_1 rsg13g2_dfrbp_1 0 inv_1
+XFsg13g2_dfrbp_1 qsg13g2_dfrbp_1 qsg13g2_dfrbp_1n cksg13g2_dfrbp_1 dsg13g2_dfrbp_1 fsg13g2_dfrbp_1 fsg13g2_dfrbp_1 0 sg13g2_dfrbp_1
+CQsg13g2_dfrbp_1 qsg13g2_dfrbp_1 0 5f
 
 .else
-* one flop of each cell on its own supply and inputs
+* One flop of each cell on its own supply and inputs, with pin edges on whole ns: CLK with D equal
+* to Q, D with CLK high and with CLK low. The leakage run alters these sources.
 VFtgff_1 ftgff_1 0 {vdd}
 Xtgff_1 dtgff_1 cktgff_1 qtgff_1 ftgff_1 0 tgff_1
 CQtgff_1 qtgff_1 0 5f
@@ -136,24 +91,22 @@ CQacff_1 qacff_1 0 5f
 VFacssff_1 facssff_1 0 {vdd}
 Xacssff_1 dacssff_1 ckacssff_1 qacssff_1 facssff_1 0 acssff_1
 CQacssff_1 qacssff_1 0 5f
-
-.if (part == 3)
-* pin edges on whole ns: CLK with D equal to Q, D with CLK high and with CLK low
+VFsg13g2_dfrbpq_1 fsg13g2_dfrbpq_1 0 {vdd}
+Xsg13g2_dfrbpq_1 qsg13g2_dfrbpq_1 cksg13g2_dfrbpq_1 dsg13g2_dfrbpq_1 fsg13g2_dfrbpq_1 fsg13g2_dfrbpq_1 0 sg13g2_dfrbpq_1
+CQsg13g2_dfrbpq_1 qsg13g2_dfrbpq_1 0 5f
+VFsg13g2_dfrbp_1 fsg13g2_dfrbp_1 0 {vdd}
+Xsg13g2_dfrbp_1 qsg13g2_dfrbp_1 qsg13g2_dfrbp_1n cksg13g2_dfrbp_1 dsg13g2_dfrbp_1 fsg13g2_dfrbp_1 fsg13g2_dfrbp_1 0 sg13g2_dfrbp_1
+CQsg13g2_dfrbp_1 qsg13g2_dfrbp_1 0 5f
 VCKtgff_1 cktgff_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 0.99n {vdd} 1.01n 0 1.99n 0 2.01n {vdd} 4.99n {vdd} 5.01n 0 6.99n 0 7.01n {vdd} 7.99n {vdd} 8.01n 0 8.99n 0 9.01n {vdd} 9.99n {vdd} 10.01n 0)
 VCKacff_1 ckacff_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 0.99n {vdd} 1.01n 0 1.99n 0 2.01n {vdd} 4.99n {vdd} 5.01n 0 6.99n 0 7.01n {vdd} 7.99n {vdd} 8.01n 0 8.99n 0 9.01n {vdd} 9.99n {vdd} 10.01n 0)
 VCKacssff_1 ckacssff_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 0.99n {vdd} 1.01n 0 1.99n 0 2.01n {vdd} 4.99n {vdd} 5.01n 0 6.99n 0 7.01n {vdd} 7.99n {vdd} 8.01n 0 8.99n 0 9.01n {vdd} 9.99n {vdd} 10.01n 0)
+VCKsg13g2_dfrbpq_1 cksg13g2_dfrbpq_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 0.99n {vdd} 1.01n 0 1.99n 0 2.01n {vdd} 4.99n {vdd} 5.01n 0 6.99n 0 7.01n {vdd} 7.99n {vdd} 8.01n 0 8.99n 0 9.01n {vdd} 9.99n {vdd} 10.01n 0)
+VCKsg13g2_dfrbp_1 cksg13g2_dfrbp_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 0.99n {vdd} 1.01n 0 1.99n 0 2.01n {vdd} 4.99n {vdd} 5.01n 0 6.99n 0 7.01n {vdd} 7.99n {vdd} 8.01n 0 8.99n 0 9.01n {vdd} 9.99n {vdd} 10.01n 0)
 VDtgff_1 dtgff_1 0 PWL(0 0 2.99n 0 3.01n {vdd} 3.99n {vdd} 4.01n 0 5.99n 0 6.01n {vdd} 10.99n {vdd} 11.01n 0)
 VDacff_1 dacff_1 0 PWL(0 0 2.99n 0 3.01n {vdd} 3.99n {vdd} 4.01n 0 5.99n 0 6.01n {vdd} 10.99n {vdd} 11.01n 0)
 VDacssff_1 dacssff_1 0 PWL(0 0 2.99n 0 3.01n {vdd} 3.99n {vdd} 4.01n 0 5.99n 0 6.01n {vdd} 10.99n {vdd} 11.01n 0)
-.else
-* the four static states, 5 us each: !D CLK, !D !CLK, D CLK, D !CLK
-VCKtgff_1 cktgff_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 5.1u {vdd} {5.1u+ramp} 0 10.2u 0 {10.2u+ramp} {vdd} 15.2u {vdd} {15.2u+ramp} 0)
-VCKacff_1 ckacff_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 5.1u {vdd} {5.1u+ramp} 0 10.2u 0 {10.2u+ramp} {vdd} 15.2u {vdd} {15.2u+ramp} 0)
-VCKacssff_1 ckacssff_1 0 PWL(0 0 0.09n 0 0.11n {vdd} 5.1u {vdd} {5.1u+ramp} 0 10.2u 0 {10.2u+ramp} {vdd} 15.2u {vdd} {15.2u+ramp} 0)
-VDtgff_1 dtgff_1 0 PWL(0 0 10.1u 0 {10.1u+ramp} {vdd})
-VDacff_1 dacff_1 0 PWL(0 0 10.1u 0 {10.1u+ramp} {vdd})
-VDacssff_1 dacssff_1 0 PWL(0 0 10.1u 0 {10.1u+ramp} {vdd})
-.endif
+VDsg13g2_dfrbpq_1 dsg13g2_dfrbpq_1 0 PWL(0 0 2.99n 0 3.01n {vdd} 3.99n {vdd} 4.01n 0 5.99n 0 6.01n {vdd} 10.99n {vdd} 11.01n 0)
+VDsg13g2_dfrbp_1 dsg13g2_dfrbp_1 0 PWL(0 0 2.99n 0 3.01n {vdd} 3.99n {vdd} 4.01n 0 5.99n 0 6.01n {vdd} 10.99n {vdd} 11.01n 0)
 .endif
 
 .control
@@ -161,8 +114,7 @@ set noinit
 set wr_singlescale
 set wr_vecnames
 echo table flops > flops_table.txt
-let ncopy = 6
-let passes = 4
+let ncopy = 3
 
 * timeline of part 1 (s): CLK rises at 0.1 ns to preset Q, falls at 0.6 ns and rises again at
 * tclock; D settles 2 ns ahead for the reference and for hold
@@ -172,77 +124,109 @@ let tbefore = tclock - 100e-12
 let tstop = 3.3e-9
 let tend = tstop - 10e-12
 let ramp = 20e-12
+let supply = @vdd[dc]
+let half = supply/2
+let reference = 0
+let refrise = 0
+let reffall = 0
+let from = 4.5e-9
+let to = 204.5e-9
 
-* setup (hold 0) and hold (hold 1) of each D edge, a coarse pass and three finer ones each; the
-* copies' D moves from dstart to dnew offset ps before CLK (setup) or 2 ns before CLK and back to
-* dstart offset ps after it (hold), and Q must take dnew
+* Setup (hold 0) and hold (hold 1) of each D edge. The copies' D moves from dstart to dnew offset
+* ps before CLK (setup), or 2 ns before CLK and back to dstart offset ps after it (hold), and Q
+* must take dnew. A transient costs about the same per copy whatever the number of copies, so
+* three copies with more passes cost less than six copies with four passes. Each pass after the
+* coarse one splits the bracket in four. In the coarse setup pass copy 0 is the reference, with D
+* settled 2 ns ahead. It takes the new value by definition, so it closes the bracket at 2000 ps.
+* A hold search is judged against the setup reference with the same Q edge, because their
+* stimulus is the same.
 let cellindex = 0
-foreach cell tgff_1 acff_1 acssff_1
+foreach cell tgff_1 acff_1 acssff_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
   let cellindex = cellindex + 1
-  alterparam part=1
-  alterparam cell=$&cellindex
-  reset
-  let supply = @vdd[dc]
-  let half = supply/2
+  if cellindex > 1
+    alterparam cell=$&cellindex
+    reset
+  end
   let ta = tclock - ramp/2
   let tb = ta + ramp
   alter vclk pwl = [ 0 0 0.1e-9 0 0.12e-9 $&supply 0.6e-9 $&supply 0.62e-9 0 $&ta 0 $&tb $&supply ]
+  let tsa = tsettled - ramp/2
+  let tsb = tsettled + ramp/2
   foreach hold 0 1
     foreach up 1 0
-      if $hold = 0
-        set check = setup
-        let base = -400
-        let step = 400
-      else
-        set check = hold
-        let base = -500
-        let step = 180
-      end
       if $up = 1
         set edge = rise
       else
         set edge = fall
       end
+      let low = -1e9
+      if $hold = 0
+        set check = setup
+        * coarse copies at -400 and 800 ps, bracket at most 1200 ps, 1.17 ps after five more passes
+        let base = -400
+        let step = 1200
+        let passes = 6
+        let high = 2000
+        let first = 1
+      else
+        set check = hold
+        * coarse copies at -500, -50 and 400 ps, 1.76 ps after four more passes
+        let base = -500
+        let step = 450
+        let passes = 5
+        let high = 1e9
+        let first = 0
+        if $up = 1
+          let reference = reffall
+        else
+          let reference = refrise
+        end
+        echo reference $cell $check $edge $&reference >> flops_table.txt
+      end
       let dstart = supply*($hold*$up + (1 - $hold)*(1 - $up))
       let dnew = supply - dstart
-      let ta = tsettled - ramp/2
-      let tb = tsettled + ramp/2
-      alter vdr pwl = [ 0 $&dstart $&ta $&dstart $&tb $&dnew ]
-      let low = -1e9
-      let high = 1e9
       let pass = 1
       while pass <= passes
         let k = 0
         while k < ncopy
-          let offset = base + k*step
-          if $hold = 0
-            let ta = tclock - offset*1e-12 - ramp/2
-            let tb = ta + ramp
-            alter vd$&k pwl = [ 0 $&dstart $&ta $&dstart $&tb $&dnew ]
+          let offset = base + (k - first)*step
+          if k < first
+            alter vd$&k pwl = [ 0 $&dstart $&tsa $&dstart $&tsb $&dnew ]
           else
-            let tc = tclock + offset*1e-12 - ramp/2
-            let td = tc + ramp
-            alter vd$&k pwl = [ 0 $&dstart $&ta $&dstart $&tb $&dnew $&tc $&dnew $&td $&dstart ]
+            if $hold = 0
+              let ta = tclock - offset*1e-12 - ramp/2
+              let tb = ta + ramp
+              alter vd$&k pwl = [ 0 $&dstart $&ta $&dstart $&tb $&dnew ]
+            else
+              let tc = tclock + offset*1e-12 - ramp/2
+              let td = tc + ramp
+              alter vd$&k pwl = [ 0 $&dstart $&tsa $&dstart $&tsb $&dnew $&tc $&dnew $&td $&dstart ]
+            end
           end
           let k = k + 1
         end
         tran 10p $&tstop 0 20p
-        meas tran refdelay trig v(clk) val=$&half rise=2 targ v(qr) val=$&half cross=LAST > flops_meas.log
-        let reference = refdelay*1e12
-        echo reference $cell $check $edge $&pass $&reference >> flops_table.txt
-        if pass = 1 & $hold = 0
+        if first = 1
+          meas tran refdelay trig v(clk) val=$&half rise=2 targ v(q0) val=$&half cross=LAST > flops_meas.log
+          let reference = refdelay*1e12
+          if $up = 1
+            let refrise = reference
+          else
+            let reffall = reference
+          end
+          echo reference $cell $check $edge $&reference >> flops_table.txt
           echo {$cell}_c2q_{$edge}_ps = $&reference
         end
-        let k = 0
+        let k = first
         while k < ncopy
-          let offset = base + k*step
+          let offset = base + (k - first)*step
           meas tran qbefore find v(q$&k) at=$&tbefore > flops_meas.log
           meas tran qend find v(q$&k) at=$&tend > flops_meas.log
           let works = 0
           if abs(qend - dnew) <= 0.1*supply
             meas tran delay trig v(clk) val=$&half rise=2 targ v(q$&k) val=$&half cross=LAST > flops_meas.log
             let delayps = delay*1e12
-            if delay <= 1.1*refdelay
+            if delayps <= 1.1*reference
               let works = 1
             end
             if $hold = 1
@@ -290,27 +274,44 @@ foreach cell tgff_1 acff_1 acssff_1
         end
         let step = (high - low)/(ncopy + 1)
         let base = low + step
+        let first = 0
         let pass = pass + 1
       end
     end
   end
 end
 
-* energy per cycle over 100 cycles from 4.5 ns, drivers included and bare drivers subtracted
+* Energy per cycle over 100 cycles from 4.5 ns, drivers included and bare drivers subtracted. Each
+* activity is a run of its own, because in one run every flop would take the small steps of the
+* 100% flops' D edges. D moves 0.5 ns after a rising CLK on every cycle (100%), on every tenth
+* cycle from 13.5 ns (10%) or, with its first edge past the run, never (0%).
 alterparam part=2
 reset
-tran 100p 205n 0 100p
-let from = 4.5e-9
-let to = 204.5e-9
-meas tran supply find v(f0tgff_1) at=$&from > flops_meas.log
 echo window $&from $&to >> flops_table.txt
-echo supply $&supply >> flops_table.txt
-wrdata flops_energy_q.txt v(q0tgff_1) v(q10tgff_1) v(q100tgff_1) v(q0acff_1) v(q10acff_1) v(q100acff_1) v(q0acssff_1) v(q10acssff_1) v(q100acssff_1)
 foreach activity 0 10 100
-  meas tran bare integ i(vbare{$activity}) from=$&from to=$&to > flops_meas.log
-  foreach cell tgff_1 acff_1 acssff_1
-    meas tran flop integ i(vf{$activity}{$cell}) from=$&from to=$&to > flops_meas.log
-    meas tran drivers integ i(vr{$activity}{$cell}) from=$&from to=$&to > flops_meas.log
+  if $activity = 0
+    alter vdin pulse = [ $&supply 0 1e-6 $&ramp $&ramp 1e-6 2e-6 ]
+  end
+  if $activity = 10
+    let td = 13.5e-9 - ramp/2
+    let width = 20e-9 - ramp
+    alter vdin pulse = [ $&supply 0 $&td $&ramp $&ramp $&width 40e-9 ]
+  end
+  if $activity = 100
+    let td = 3.5e-9 - ramp/2
+    let width = 2e-9 - ramp
+    alter vdin pulse = [ $&supply 0 $&td $&ramp $&ramp $&width 4e-9 ]
+  end
+  tran 100p 205n 0 100p
+  meas tran supply find v(ftgff_1) at=$&from > flops_meas.log
+  if $activity = 0
+    echo supply $&supply >> flops_table.txt
+  end
+  wrdata flops_energy_q{$activity}.txt v(qtgff_1) v(qacff_1) v(qacssff_1) v(qsg13g2_dfrbpq_1) v(qsg13g2_dfrbp_1)
+  meas tran bare integ i(vbare) from=$&from to=$&to > flops_meas.log
+  foreach cell tgff_1 acff_1 acssff_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
+    meas tran flop integ i(vf{$cell}) from=$&from to=$&to > flops_meas.log
+    meas tran drivers integ i(vr{$cell}) from=$&from to=$&to > flops_meas.log
     let energy = -supply*(flop + drivers - bare)/100*1e15
     if $activity = 10
       echo {$cell}_energy_fj = $&energy
@@ -318,13 +319,14 @@ foreach activity 0 10 100
       echo {$cell}_energy{$activity}_fj = $&energy
     end
   end
+  destroy all
 end
 
 * pin capacitance, charge over swing, each edge over 0.9 ns from the start of its ramp
 alterparam part=3
 reset
 tran 10p 12n 0 20p
-foreach cell tgff_1 acff_1 acssff_1
+foreach cell tgff_1 acff_1 acssff_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
   meas tran supply find v(f{$cell}) at=1n > flops_meas.log
   meas tran rise0 integ i(vck{$cell}) from=1.99n to=2.9n > flops_meas.log
   meas tran rise1 integ i(vck{$cell}) from=8.99n to=9.9n > flops_meas.log
@@ -340,13 +342,20 @@ foreach cell tgff_1 acff_1 acssff_1
   echo {$cell}_d_pin_ff = $&dpin
 end
 
-* leakage: each state held 5 us and read over its last 2 us; trapezoidal steps ring over such
-* holds by more than the leakage, so this part integrates with gear
-alterparam part=4
-reset
+* Leakage on the same circuit: the four static states (!D CLK, !D !CLK, D CLK, D !CLK), each held
+* 5 us and read over its last 2 us. Trapezoidal steps ring over such holds by more than the
+* leakage, so this run integrates with gear.
+let t1 = 5.1e-6 + ramp
+let t2 = 10.2e-6 + ramp
+let t3 = 15.2e-6 + ramp
+let t4 = 10.1e-6 + ramp
+foreach cell tgff_1 acff_1 acssff_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
+  alter vck{$cell} pwl = [ 0 0 0.09e-9 0 0.11e-9 $&supply 5.1e-6 $&supply $&t1 0 10.2e-6 0 $&t2 $&supply 15.2e-6 $&supply $&t3 0 ]
+  alter vd{$cell} pwl = [ 0 0 10.1e-6 0 $&t4 $&supply ]
+end
 option method=gear
 tran 1u 20.2u 0 1u
-foreach cell tgff_1 acff_1 acssff_1
+foreach cell tgff_1 acff_1 acssff_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
   meas tran supply find v(f{$cell}) at=1u > flops_meas.log
   meas tran state0 avg i(vf{$cell}) from=3.1u to=5.1u > flops_meas.log
   meas tran state1 avg i(vf{$cell}) from=8.1u to=10.1u > flops_meas.log

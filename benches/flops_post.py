@@ -1,4 +1,4 @@
-"""Post script of the flops bench: setup, hold, D-to-Q and the ratios against tgff_1."""
+"""Post script of the flops bench: setup, hold, D-to-Q and the ratios against tgff_1 and the kit's flop."""
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Setup, hold, D-to-Q and the ratios against tgff_1 from what the flops bench's deck wrote."""
+"""Setup, hold, D-to-Q and the ratios against tgff_1 and the kit's flop, from what the flops bench wrote."""
 
 from __future__ import annotations
 
@@ -9,8 +9,12 @@ from pathlib import Path
 from hatch_sizer import sim
 from hatch_sizer.characterise import waveform
 
-CELLS = ("tgff_1", "acff_1", "acssff_1")
+CELLS = ("tgff_1", "acff_1", "acssff_1", "sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
 REFERENCE = "tgff_1"
+KIT = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
+KIT_REFERENCE = "sg13g2_dfrbpq_1"
+# flops judged against tgff_1; the kit's flops are measured beside them and get no ratios
+RATIO_CELLS = ("acff_1", "acssff_1")
 CHECKS = ("setup", "hold")
 EDGES = ("rise", "fall")
 
@@ -26,7 +30,7 @@ RESOLUTION_PS = 2.0
 TOGGLES = {0: 0, 10: 10, 100: 100}
 
 TABLE = "flops_table.txt"
-ENERGY_Q = "flops_energy_q.txt"
+ENERGY_Q = "flops_energy_q{activity}.txt"
 LOG = "run.log"
 
 
@@ -52,7 +56,7 @@ class Copy:
 class Table:
     supply: float | None = None
     window: tuple[float, float] | None = None
-    references: dict[tuple[str, str, str, int], float] = field(default_factory=dict)
+    references: dict[tuple[str, str, str], float] = field(default_factory=dict)
     copies: list[Copy] = field(default_factory=list)
     unbracketed: list[str] = field(default_factory=list)
 
@@ -77,10 +81,16 @@ def optional(text: str, where: str) -> float | None:
     return None if text == "none" else number(text, where)
 
 
-def group_words(words: list[str], where: str) -> tuple[str, str, str, int]:
-    cell, check, edge, pass_text = words
+def search_words(words: list[str], where: str) -> tuple[str, str, str]:
+    cell, check, edge = words
     if cell not in CELLS or check not in CHECKS or edge not in EDGES:
         raise FlopsError(f"{where}: unknown search {cell} {check} {edge}")
+    return cell, check, edge
+
+
+def group_words(words: list[str], where: str) -> tuple[str, str, str, int]:
+    cell, check, edge = search_words(words[:3], where)
+    pass_text = words[3]
     pass_number = number(pass_text, where)
     if pass_number != int(pass_number) or pass_number < 1:
         raise FlopsError(f"{where}: pass '{pass_text}' is not a count")
@@ -88,12 +98,13 @@ def group_words(words: list[str], where: str) -> tuple[str, str, str, int]:
 
 
 def parse_table(text: str, source: str = TABLE) -> Table:
-    """The deck's table: a header, then references, copies, unbracketed searches, window and supply."""
+    """The deck's table: a header, then one reference per search, copies, unbracketed searches,
+    window and supply."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines or lines[0] != ["table", "flops"]:
         raise FlopsError(f"{source} does not start with 'table flops'")
     table = Table()
-    sizes = {"reference": 6, "copy": 11, "unbracketed": 5, "window": 3, "supply": 2}
+    sizes = {"reference": 5, "copy": 11, "unbracketed": 5, "window": 3, "supply": 2}
     for line_number, words in enumerate(lines[1:], start=2):
         where = f"{source}:{line_number}"
         kind = words[0]
@@ -102,10 +113,10 @@ def parse_table(text: str, source: str = TABLE) -> Table:
         if len(words) != sizes[kind]:
             raise FlopsError(f"{where}: {kind} has {len(words) - 1} fields, not {sizes[kind] - 1}")
         if kind == "reference":
-            key = group_words(words[1:5], where)
+            key = search_words(words[1:4], where)
             if key in table.references:
-                raise FlopsError(f"{where}: second reference of {' '.join(words[1:5])}")
-            table.references[key] = number(words[5], where)
+                raise FlopsError(f"{where}: second reference of {' '.join(words[1:4])}")
+            table.references[key] = number(words[4], where)
         elif kind == "copy":
             cell, check, edge, pass_number = group_words(words[1:5], where)
             index = number(words[5], where)
@@ -149,17 +160,14 @@ def works(copy: Copy, reference: float, supply: float) -> bool:
     return True
 
 
-def search(copies: list[Copy], references: dict[int, float], supply: float) -> Result:
-    """The least working offset of one search over all its passes. Every failing offset must lie
-    below every working one, and the two sides must meet within RESOLUTION_PS."""
+def search(copies: list[Copy], reference: float, supply: float) -> Result:
+    """The least working offset of one search over all its passes, each judged against the one
+    reference clock-to-Q. Every failing offset must lie below every working one, and the two sides
+    must meet within RESOLUTION_PS."""
     if not copies:
         raise FlopsError("a search with no copies")
     name = f"{copies[0].cell} {copies[0].check} {copies[0].edge}"
-    judged = []
-    for copy in copies:
-        if copy.pass_number not in references:
-            raise FlopsError(f"{name}: pass {copy.pass_number} has no reference clock-to-Q")
-        judged.append((copy.offset, works(copy, references[copy.pass_number], supply)))
+    judged = [(copy.offset, works(copy, reference, supply)) for copy in copies]
     working = [offset for offset, good in judged if good]
     failing = [offset for offset, good in judged if not good]
     if not working or not failing:
@@ -203,17 +211,23 @@ def toggles(time, values, supply: float, start: float, end: float) -> int:
     return count
 
 
-def check_toggles(path: Path, table: Table) -> None:
-    try:
-        wave = waveform.read_table(path)
-    except waveform.WaveformError as exc:
-        raise FlopsError(str(exc)) from None
+def energy_paths(folder: Path) -> dict[int, Path]:
+    return {activity: folder / ENERGY_Q.format(activity=activity) for activity in TOGGLES}
+
+
+def check_toggles(paths: dict[int, Path], table: Table) -> None:
+    """Q of every flop in each activity's run toggles exactly as often as that activity asks."""
     start, end = table.window
-    if wave.time[0] > start or wave.time[-1] < end:
-        raise FlopsError(f"{path} does not cover the energy window")
     for activity, expected in TOGGLES.items():
+        path = paths[activity]
+        try:
+            wave = waveform.read_table(path)
+        except waveform.WaveformError as exc:
+            raise FlopsError(str(exc)) from None
+        if wave.time[0] > start or wave.time[-1] < end:
+            raise FlopsError(f"{path} does not cover the energy window")
         for cell in CELLS:
-            name = f"v(q{activity}{cell})"
+            name = f"v(q{cell})"
             try:
                 values = wave[name]
             except waveform.WaveformError as exc:
@@ -232,7 +246,8 @@ def deck_figures() -> list[str]:
 
 
 def figures(table: Table, printed: dict[str, float]) -> dict[str, float]:
-    """Setup, hold, D-to-Q and the ratios against tgff_1, from the table and the deck's figures."""
+    """Setup, hold, D-to-Q and the ratios against tgff_1 and the kit's flop, from the table and the
+    deck's figures."""
     if table.unbracketed:
         raise FlopsError("the deck found no bracket for " + ", ".join(table.unbracketed))
     result: dict[str, float] = {}
@@ -241,9 +256,9 @@ def figures(table: Table, printed: dict[str, float]) -> dict[str, float]:
         for check in CHECKS:
             for edge in EDGES:
                 copies = [copy for copy in table.copies if (copy.cell, copy.check, copy.edge) == (cell, check, edge)]
-                references = {key[3]: value for key, value in table.references.items()
-                              if key[:3] == (cell, check, edge)}
-                found[(check, edge)] = search(copies, references, table.supply)
+                if (cell, check, edge) not in table.references:
+                    raise FlopsError(f"{cell} {check} {edge} has no reference clock-to-Q")
+                found[(check, edge)] = search(copies, table.references[(cell, check, edge)], table.supply)
         for edge in EDGES:
             result[f"{cell}_setup_{edge}_ps"] = found[("setup", edge)].value
         result[f"{cell}_hold_ps"] = worse({edge: found[("hold", edge)].value for edge in EDGES})[1]
@@ -254,19 +269,19 @@ def figures(table: Table, printed: dict[str, float]) -> dict[str, float]:
             copies = [copy for copy in table.copies if (copy.cell, copy.check, copy.edge) == (cell, "setup", edge)]
             least[edge] = least_d_to_q(copies, table.supply)
         result[f"{cell}_dq_min_ps"] = worse(least)[1]
-    for cell in CELLS:
-        if cell == REFERENCE:
-            continue
+    for cell in RATIO_CELLS:
         result[f"{cell}_dq_ratio"] = result[f"{cell}_dq_ps"] / result[f"{REFERENCE}_dq_ps"]
         result[f"{cell}_energy_ratio"] = printed[f"{cell}_energy_fj"] / printed[f"{REFERENCE}_energy_fj"]
+    result[f"{REFERENCE}_dq_kit_ratio"] = result[f"{REFERENCE}_dq_ps"] / result[f"{KIT_REFERENCE}_dq_ps"]
     return result
 
 
 def post(folder: Path) -> dict[str, float]:
     """Everything the post script prints, from one run folder of the deck."""
     folder = Path(folder)
-    paths = {name: folder / name for name in (TABLE, ENERGY_Q, LOG)}
-    for path in paths.values():
+    paths = {name: folder / name for name in (TABLE, LOG)}
+    energy = energy_paths(folder)
+    for path in [*paths.values(), *energy.values()]:
         if not path.is_file():
             raise FlopsError(f"no {path}")
     table = parse_table(paths[TABLE].read_text(), str(paths[TABLE]))
@@ -277,5 +292,5 @@ def post(folder: Path) -> dict[str, float]:
     for name in deck_figures():
         if "_energy" in name and not printed[name] > 0:
             raise FlopsError(f"{name} is {printed[name]:g}, not a positive energy")
-    check_toggles(paths[ENERGY_Q], table)
+    check_toggles(energy, table)
     return figures(table, printed)

@@ -1,5 +1,5 @@
 """The flops bench run once through signoff at tt, its figures set against hand calculations and the
-characterised Liberty. The run takes about three minutes on one core."""
+characterised Liberty. The run takes about four minutes on one core."""
 
 import re
 import shutil
@@ -161,6 +161,14 @@ def test_leakage_against_liberty(figures, library, cell):
 def test_pin_capacitance_against_liberty(figures, library, cell, pin):
     expected = library.cell(cell).pins[pin].capacitance * 1000
     assert figures[f"{cell}_{pin.lower()}_pin_ff"] == pytest.approx(expected, rel=PIN_TOLERANCE)
+
+
+def test_kit_ratio_is_tgff_1_over_the_kit_flop(figures):
+    ratio = figures["tgff_1_dq_ps"] / figures["sg13g2_dfrbpq_1_dq_ps"]
+    assert figures["tgff_1_dq_kit_ratio"] == pytest.approx(ratio, rel=1e-4)
+    # the two D-to-Q figures differ, so the reverse ratio can't pass for it
+    assert abs(ratio - 1 / ratio) > 0.05
+    assert figures["tgff_1_dq_kit_ratio"] != pytest.approx(1 / ratio, rel=1e-2)
 
 
 @pytest.mark.parametrize("cell", AC)
