@@ -25,7 +25,7 @@ FLOPS = OURS + KIT
 CORNERS = ["tt", "ss"]
 KIT_LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 
-# column heading, figure name after the cell's, digits
+# row heading, figure name after the cell's, digits
 COLUMNS = [
     ("Clock-to-Q rise (ps)", "c2q_rise_ps", 1),
     ("Clock-to-Q fall (ps)", "c2q_fall_ps", 1),
@@ -121,13 +121,15 @@ def kit_area(cell: str, pdk_root: Path) -> float:
 
 
 def render(run: Run, areas: dict[str, float]) -> str:
-    lines = [BEGIN, "", ".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Corner",
-             "     - Area (um2)"]
-    lines += [f"     - {heading}" for heading, _, _ in COLUMNS]
+    """One table a corner, a row a figure and a column a flop."""
+    lines = [BEGIN]
     for corner in CORNERS:
-        for cell in FLOPS:
-            lines += [f"   * - {cell}", f"     - {corner}", f"     - {areas[cell]:.2f}"]
-            lines += [f"     - {figure(run, corner, cell, name):.{digits}f}" for _, name, digits in COLUMNS]
+        lines += ["", f".. list-table:: {corner}", "   :header-rows: 1", "", "   * - Figure"]
+        lines += [f"     - {cell}" for cell in FLOPS]
+        lines += ["   * - Area (um2)"] + [f"     - {areas[cell]:.2f}" for cell in FLOPS]
+        for heading, name, digits in COLUMNS:
+            lines.append(f"   * - {heading}")
+            lines += [f"     - {figure(run, corner, cell, name):.{digits}f}" for cell in FLOPS]
     lines += ["", END]
     return "\n".join(lines)
 

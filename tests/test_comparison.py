@@ -62,7 +62,10 @@ def test_table_and_plot_are_written(tmp_path):
     assert comparison.main([str(CASES), "--doc", str(document), "--plot", str(png)]) == 0
     text = document.read_text()
     assert text.startswith("Head\n\n") and text.endswith("\n\nTail\n")
-    assert "   * - acff_1\n     - tt\n     - 30.64\n     - 110.0\n" in text
+    tt = text[text.index(".. list-table:: tt"):text.index(".. list-table:: ss")]
+    assert "   * - Figure\n     - tgff_1\n     - acff_1\n" in tt
+    assert "   * - Area (um2)\n     - 37.09\n     - 30.64\n" in tt
+    assert "   * - Clock-to-Q rise (ps)\n     - 100.0\n     - 110.0\n" in tt
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
