@@ -2,7 +2,7 @@
 
 hatch-sizer sizes and lays out single-phase, low-clock-power flip-flops for IHP SG13G2 on our own 3.36 um row (`HatchSite`, 0.48 by 3.36 um, against the kit's 3.78 um). Each cell is a CDL template and a Python layout plan. The generator turns the plan and the cell's size vector into a Magic Tcl script, Magic draws the cell with the kit's technology, a KLayout step adds the pSD band, and the LEF is read back from the GDS. The cells are judged by `signoff`.
 
-The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original. After extraction the three flops write and hold at tt and ss. The write rows of acff_1 and acssff_1 run 30 mismatch samples at each corner, while tgff_1's write row and the three fall rows (`*_fall_hold`) run nominally. The Liberty of these cells at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check; its flow takes about 70 s on 2 cores (`doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
+The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original. After extraction the three flops write and hold at tt and ss. The write rows of acff_1 and acssff_1 run 30 mismatch samples at each corner, while tgff_1's write row and the three fall rows (`*_fall_hold`) run nominally. The Liberty of these cells at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. The flops bench (`benches/flops.sp`) measures them beside the kit's `sg13g2_dfrbpq_1` and `sg13g2_dfrbp_1`: acff_1 and acssff_1 take less than half of tgff_1's energy per cycle at 10% data activity, as the specification asks, but their D-to-Q is about 2.2 times tgff_1's against the 1.6 allowed, which the sizing loop is yet to reach (`doc/flops.rst`). A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check; its flow takes about 70 s on 2 cores (`doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -36,14 +36,15 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `make picture` | redraws `doc/img/row_inv_1_tap_1.png` from the built GDS |
 | `.venv/bin/python -m hatch_sizer.write tgff_1 acff_1 acssff_1` | the write check of the flops' schematics at tt and ss, with the width margins |
 | `signoff sim signoff/hatch.toml write` | the write bench on the extracted flops, without judging it |
+| `signoff sim signoff/hatch.toml flops -j 2`, then `.venv/bin/python -m hatch_sizer.comparison build/signoff/hatch.sim.flops/spec/flops` | the flops bench at tt and ss, then the comparison table of `doc/flops.rst` and `doc/img/flops_energy.png` from it |
 
 The committed generated files (`cells/<cell>/<cell>.tcl`, `cells/<cell>/<cell>.cdl`, `lef/*.lef`, `platform/make_tracks.tcl`, `lib/*.lib`, `verilog/*.v`) must equal what the build writes, which `signoff run` checks through its `[[rebuilt]]` entries. After changing a plan, a size vector or the template, run `make views` and commit the result.
 
 ## Documents
 
 - `doc/template.rst`: the row template and the values that pass.
-- `doc/flops.rst`: the three flops, their write check, layout figures and transistor counts.
-- `doc/characterisation.rst`: how the Liberty is measured, and its main figures.
+- `doc/flops.rst`: the three flops, their write check, layout figures, the flops bench beside the kit's flops, and transistor counts.
+- `doc/characterisation.rst`: how the Liberty is measured, its main figures, and the kit's cells as a reference.
 - `doc/block.rst`: the test block, its flow and what it found.
 - `doc/loop.rst`: the validity rules of the sizing loop, which is not written yet.
 - `doc/study/issue7_cases.rst`: schematic runs on a slow falling clock and on mismatch.
