@@ -177,3 +177,33 @@ These cases were raised by reading the plan, with nothing simulated. Each was ru
      - serious
      - The case holds. The study schematic of acff_1, with its AC elements grown to the last width that writes nominally at ss, failed in 26 of 50 mismatch samples, and 0.05 um further back still in 5. The committed vectors are now checked over 30 mismatch samples at tt and ss. The sizing loop must check writes and retention over a fixed-seed, fixed-count set of mismatch samples at both corners before a vector goes to ``sizes.toml``.
      - Rows acff_1_write and acssff_1_write of ``signoff/hatch.toml`` (bench ``benches/flops_write.sp``, ``samples = 30`` at tt and ss), which pass, and a ``plan:loop`` row in ``signoff/pending`` for the loop.
+
+Flops bench and kit reference (issue 10)
+----------------------------------------
+
+These cases were found while the flops bench and ``signoff/kit.toml`` were built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The energy runs of the flops bench take steps of up to 100 ps to fit its 4 minutes, and read 1 to 4% low on a single figure against 5 ps steps (acff_1 at 0% activity 3.4% low). The energy rows judge a ratio, which moves by much less.
+     - minor
+     - None. The ratios stand 0.29 below their limit of 0.75. ``doc/flops.rst`` states the error.
+     - ``tests/test_flops_bench.py``: 0% energy against (C_CLK plus the internal clock nodes) x VDD^2, and 10% against 0.9 E0 + 0.1 E100.
+   * - 2
+     - The bench's hold and least D-to-Q have no second source. Its hold of the AC flops is 18 to 20 ps above the Liberty's, which is taken with 0.5 fF on Q.
+     - minor
+     - None yet. No specification row reads either figure.
+     - None; listed as a miss.
+   * - 3
+     - Characterising the kit's two flops takes about 470 s of one worker per flop and corner (recovery, removal, the clear arc in four side states and 12 leakage states), so ``make kit`` adds about 16 minutes to CI on 2 cores.
+     - moderate
+     - None yet. CI stays inside its 60 minutes; the cost is in ``doc/characterisation.rst``.
+     - ``.ci/run`` times.
