@@ -12,8 +12,17 @@ CASES = Path(__file__).resolve().parent / "cases" / "comparison"
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_figures_are_read_per_corner():
-    run = comparison.read_run(CASES)
+@pytest.fixture
+def run_folder(tmp_path):
+    """The written bench logs, named as signoff names its run logs."""
+    for corner in ("tt", "ss"):
+        (tmp_path / "run" / corner).mkdir(parents=True)
+        shutil.copyfile(CASES / corner / "run.txt", tmp_path / "run" / corner / "run.log")
+    return tmp_path / "run"
+
+
+def test_figures_are_read_per_corner(run_folder):
+    run = comparison.read_run(run_folder)
     assert comparison.figure(run, "tt", "acff_1", "c2q_rise_ps") == 110
     assert comparison.figure(run, "ss", "acff_1", "c2q_rise_ps") == 165
     assert comparison.figure(run, "tt", "sg13g2_dfrbp_1", "energy_fj") == pytest.approx(0.9 * 9 + 0.1 * 29)
@@ -43,23 +52,22 @@ def test_lines_of_other_names_are_passed_over():
     assert comparison.read_figures(text, "log") == {"acff_1_dq_ps": 700.0}
 
 
-def test_missing_figure_or_corner_fails(tmp_path):
-    shutil.copytree(CASES, tmp_path / "run")
-    log = tmp_path / "run" / "ss" / "run.log"
+def test_missing_figure_or_corner_fails(run_folder):
+    log = run_folder / "ss" / "run.log"
     log.write_text(log.read_text().replace("acssff_1_hold_ps", "acssff_1_hold_xx"))
-    run = comparison.read_run(tmp_path / "run")
+    run = comparison.read_run(run_folder)
     with pytest.raises(ComparisonError, match="no acssff_1_hold_ps"):
         comparison.render(run, {cell: 1.0 for cell in comparison.FLOPS})
     log.unlink()
     with pytest.raises(ComparisonError, match="no bench log"):
-        comparison.read_run(tmp_path / "run")
+        comparison.read_run(run_folder)
 
 
-def test_table_and_plot_are_written(tmp_path):
+def test_table_and_plot_are_written(tmp_path, run_folder):
     document = tmp_path / "flops.rst"
     document.write_text(f"Head\n\n{comparison.BEGIN}\n{comparison.END}\n\nTail\n")
     png = tmp_path / "energy.png"
-    assert comparison.main([str(CASES), "--doc", str(document), "--plot", str(png)]) == 0
+    assert comparison.main([str(run_folder), "--doc", str(document), "--plot", str(png)]) == 0
     text = document.read_text()
     assert text.startswith("Head\n\n") and text.endswith("\n\nTail\n")
     tt = text[text.index(".. list-table:: tt"):text.index(".. list-table:: ss")]
@@ -69,7 +77,7 @@ def test_table_and_plot_are_written(tmp_path):
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_document_without_markers_fails(tmp_path):
+def test_document_without_markers_fails(tmp_path, run_folder):
     document = tmp_path / "flops.rst"
     document.write_text("no table here\n")
-    assert comparison.main([str(CASES), "--doc", str(document), "--plot", str(tmp_path / "e.png")]) == 1
+    assert comparison.main([str(run_folder), "--doc", str(document), "--plot", str(tmp_path / "e.png")]) == 1
