@@ -1,0 +1,1 @@
+"""Studies that inform the sizing loop before it is built."""
