@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -215,18 +213,8 @@ def test_count_must_be_whole_populations(count, population):
 # against the flops bench
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    """The flops bench through signoff at tt on the extracted cells, about three minutes on one core."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    out = tmp_path_factory.mktemp("flops")
-    result = subprocess.run(["signoff", "sim", "signoff/hatch.toml", "flops", "--corner", "tt", "-j", "1",
-                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    folder = out / "spec" / "flops" / "tt"
-    for name in ("cells.spice", "post.log"):
-        if not (folder / name).is_file():
-            pytest.fail(f"signoff sim left no {name} (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return folder
+def bench(flops_bench_tt):
+    return flops_bench_tt
 
 
 def test_d_to_q_agrees_with_the_flops_bench(bench, tmp_path):

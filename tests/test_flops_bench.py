@@ -1,9 +1,7 @@
 """The flops bench run once through signoff at tt, its figures set against hand calculations and the
-characterised Liberty. The run takes about four minutes on one core."""
+characterised Liberty. The run (tests/conftest.py) takes about four minutes on one core."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,17 +33,8 @@ PIN_TOLERANCE = 0.15
 
 
 @pytest.fixture(scope="module")
-def run(tmp_path_factory):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    out = tmp_path_factory.mktemp("flops")
-    result = subprocess.run(["signoff", "sim", "signoff/hatch.toml", "flops", "--corner", "tt", "-j", "1",
-                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=1200)
-    folder = out / "spec" / "flops" / "tt"
-    for name in ("run.log", "post.log", "cells.spice"):
-        if not (folder / name).is_file():
-            pytest.fail(f"signoff sim left no {name} (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return folder
+def run(flops_bench_tt):
+    return flops_bench_tt
 
 
 @pytest.fixture(scope="module")
