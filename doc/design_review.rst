@@ -207,3 +207,8 @@ These cases were found while the flops bench and ``signoff/kit.toml`` were built
      - moderate
      - None yet. CI stays inside its 60 minutes; the cost is in ``doc/characterisation.rst``.
      - ``.ci/run`` times.
+   * - 4
+     - The flops bench presets Q with one CLK edge and moves D 200 ps later for its reference copy, so a flop whose hold passes 200 ps makes the reference fail. The study's acssff_1 vector has 161 ps at ss (``doc/study/dq_reach.rst``).
+     - moderate
+     - None yet. The bench then stops with an error rather than printing a figure, and ``doc/loop.rst`` asks the loop's ranges to keep hold below it.
+     - ``tests/test_flops.py`` (a reference that does not switch fails).
