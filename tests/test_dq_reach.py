@@ -218,9 +218,12 @@ def bench(flops_bench_tt):
 
 
 def test_d_to_q_agrees_with_the_flops_bench(bench, tmp_path):
-    posted = dq_reach.sim.figures((bench / "post.log").read_text(), [f"{cell}_dq_ps" for cell in CELLS])
+    names = [f"{cell}_{figure}" for cell in CELLS for figure in ("dq_ps", "dq_min_ps")]
+    posted = dq_reach.sim.figures((bench / "post.log").read_text(), names)
     found = dq_reach.timing("flops", "tt", (bench / "cells.spice").read_text(), list(CELLS), tmp_path)
     for cell, timing in zip(CELLS, found):
         assert timing.dq_ps == pytest.approx(posted[f"{cell}_dq_ps"], rel=dq_reach.AGREEMENT), cell
+        # the least D-to-Q over D arrival, which no other check of the bench reads
+        assert timing.dq_min_ps == pytest.approx(posted[f"{cell}_dq_min_ps"], rel=dq_reach.AGREEMENT), cell
     ratio = dq_reach.ratio(found[1].dq_ps, found[0].dq_ps)
     assert ratio == pytest.approx(posted["acff_1_dq_ps"] / posted["tgff_1_dq_ps"], rel=dq_reach.AGREEMENT)
