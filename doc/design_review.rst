@@ -198,10 +198,10 @@ These cases were found while the flops bench and ``signoff/kit.toml`` were built
      - None. The ratios stand 0.29 below their limit of 0.75. ``doc/flops.rst`` states the error.
      - ``tests/test_flops_bench.py``: 0% energy against (C_CLK plus the internal clock nodes) x VDD^2, and 10% against 0.9 E0 + 0.1 E100.
    * - 2
-     - The bench's hold and least D-to-Q have no second source. Its hold of the AC flops is 18 to 20 ps above the Liberty's, which is taken with 0.5 fF on Q.
+     - The bench's hold and least D-to-Q had no second source. Its hold of the AC flops is 18 to 20 ps above the Liberty's, which is taken with 0.5 fF on Q.
      - minor
-     - None yet. No specification row reads either figure.
-     - None; listed as a miss.
+     - The least D-to-Q is now held to the study's own deck (``benches/dq_reach.sp``) within 5%. Hold still has none, and no specification row reads it.
+     - ``tests/test_dq_reach.py`` for the least D-to-Q; hold is listed as a miss.
    * - 3
      - Characterising the kit's two flops takes about 470 s of one worker per flop and corner (recovery, removal, the clear arc in four side states and 12 leakage states), so ``make kit`` adds about 16 minutes to CI on 2 cores.
      - moderate
