@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from hatch_sizer import netlist
+from hatch_sizer import netlist, space
 from hatch_sizer.layout import band, draw, lef, magic, tcl
 from hatch_sizer.layout.plan import Plan, PlanError
 
@@ -55,18 +55,27 @@ class Cell:
         return plan
 
 
-def build_cell(cell: Cell, build: Path) -> dict:
-    """Render the CDL and the Tcl, run Magic, add the band and write the LEF under build/."""
+def build_cell(cell: Cell, build: Path, sizes: dict | None = None, vector: str = "sizes.toml") -> dict:
+    """Render the CDL and the Tcl, run Magic, add the band and write the LEF under build/.
+
+    sizes replaces the cell's sizes.toml (vector names it in the views' generated-by lines); a flop with a
+    space.toml has its vector held against the space before anything is drawn."""
     views = [build / "cdl" / f"{cell.name}.cdl", build / "tcl" / f"{cell.name}.tcl",
              build / "gds" / f"{cell.name}.gds", build / "lef" / f"{cell.name}.lef"]
     for stale in views:
         stale.unlink(missing_ok=True)
 
-    sizes = cell.sizes()
-    source = f"cells/{cell.name}/layout.py and cells/{cell.name}/sizes.toml"
+    if sizes is None:
+        sizes = cell.sizes()
+    if (cell.folder / "space.toml").is_file():
+        try:
+            sizes = space.load(cell.folder).check(sizes, vector)
+        except space.SpaceError as exc:
+            raise BuildError(str(exc)) from exc
+    source = f"cells/{cell.name}/layout.py and cells/{cell.name}/{vector}"
 
     cdl = netlist.render_cdl(cell.folder / f"{cell.name}.cdl.j2", sizes,
-                             f"cells/{cell.name}/{cell.name}.cdl.j2 and cells/{cell.name}/sizes.toml")
+                             f"cells/{cell.name}/{cell.name}.cdl.j2 and cells/{cell.name}/{vector}")
     tcl.write_atomic(build / "cdl" / f"{cell.name}.cdl", cdl)
 
     plan = cell.plan(sizes)
@@ -91,4 +100,5 @@ def build_cell(cell: Cell, build: Path) -> dict:
     if short:
         raise BuildError(f"{cell.name}: no Metal2 landing for pin {', '.join(short)}")
     tcl.write_atomic(build / "lef" / f"{cell.name}.lef", text)
-    return {"cell": cell.name, "width_um": drawing.width, "gds": str(gds)}
+    return {"cell": cell.name, "width_um": drawing.width, "sites": plan.width_sites(), "gds": str(gds),
+            "plan": plan}

@@ -168,6 +168,26 @@ def draw(plan: Plan) -> Drawing:
         boxes += tie_boxes()
 
     all_runs = {row: runs(plan, row) for row in ("n", "p")}
+    # Metal1 of every net other than the contacts', which a contact's Metal1 must keep M1.b from
+    metal1: list[tuple[str, Box]] = [("VSS", boxes[1]), ("VDD", boxes[2])]
+    shapes: list[Box] = []
+    for column in plan.columns:
+        if isinstance(column, Gate):
+            drawn = gate_boxes(plan, column, all_runs)
+            shapes += drawn
+            metal1 += gate_metal1(column, drawn)
+    for wire in plan.wires:
+        drawn = wire_boxes(wire)
+        shapes += drawn
+        metal1 += [(wire.net, b) for b in drawn if b.layer == "metal1"]
+    check_via_spacing(plan)
+    for via in plan.vias:
+        drawn = via_boxes(via)
+        shapes += drawn
+        metal1 += [(via.net, b) for b in drawn if b.layer == "metal1"]
+    pads = [pin_pad(plan, pin, width) for pin in plan.pins]
+    metal1 += [(pin.net, pad) for pin, pad in zip(plan.pins, pads)]
+
     for row, row_runs in all_runs.items():
         for run in row_runs:
             for x0, x1, finger in run.activ():
@@ -176,30 +196,12 @@ def draw(plan: Plan) -> Drawing:
             for index, column in enumerate(run.columns):
                 if isinstance(column, Contact):
                     y0, y1 = band_y(row, run.contact_width(index))
-                    boxes += contact_boxes(column, row, y0, y1)
-
-    for column in plan.columns:
-        if isinstance(column, Gate):
-            boxes += gate_boxes(plan, column, all_runs)
-
-    for wire in plan.wires:
-        boxes += wire_boxes(wire)
-    check_via_spacing(plan)
-    for via in plan.vias:
-        boxes += via_boxes(via)
+                    boxes += contact_boxes(column, row, y0, y1, metal1, plan.name)
+    boxes += shapes
+    check_track_room(plan, width)
 
     port = 1
-    for pin in plan.pins:
-        x, y = T.m2_track(pin.m2), T.m1_track(pin.m1)
-        if pin.m1 in T.RAIL_TRACKS:
-            raise PlanError(f"{plan.name}: pin {pin.net} sits on rail track {pin.m1}")
-        if abs(y - T.VSS_RAIL[1]) < PIN_PAD[1] / 2 + R.m1_space - 1e-9 or \
-                abs(T.VDD_RAIL[0] - y) < PIN_PAD[1] / 2 + R.m1_space - 1e-9:
-            raise PlanError(f"{plan.name}: pin {pin.net} on track {pin.m1} leaves a Via1 landing closer than "
-                            f"M1.b to a rail")
-        if not 0 < x < width:
-            raise PlanError(f"{plan.name}: pin {pin.net} on Metal2 track {pin.m2} lies outside the cell")
-        pad = box("metal1", x - PIN_PAD[0] / 2, y - PIN_PAD[1] / 2, x + PIN_PAD[0] / 2, y + PIN_PAD[1] / 2)
+    for pin, pad in zip(plan.pins, pads):
         boxes.append(pad)
         labels.append(Label(pin.net, "metal1", pad.x0, pad.y0, pad.x1, pad.y1, port, "signal", pin.direction))
         port += 1
@@ -210,19 +212,98 @@ def draw(plan: Plan) -> Drawing:
     return Drawing(plan.name, width, boxes, labels)
 
 
-def contact_boxes(column: Contact, row: str, y0: float, y1: float) -> list[Box]:
+def pin_pad(plan: Plan, pin, width: float) -> Box:
+    x, y = T.m2_track(pin.m2), T.m1_track(pin.m1)
+    if pin.m1 in T.RAIL_TRACKS:
+        raise PlanError(f"{plan.name}: pin {pin.net} sits on rail track {pin.m1}")
+    if abs(y - T.VSS_RAIL[1]) < PIN_PAD[1] / 2 + R.m1_space - 1e-9 or \
+            abs(T.VDD_RAIL[0] - y) < PIN_PAD[1] / 2 + R.m1_space - 1e-9:
+        raise PlanError(f"{plan.name}: pin {pin.net} on track {pin.m1} leaves a Via1 landing closer than "
+                        f"M1.b to a rail")
+    if not 0 < x < width:
+        raise PlanError(f"{plan.name}: pin {pin.net} on Metal2 track {pin.m2} lies outside the cell")
+    return box("metal1", x - PIN_PAD[0] / 2, y - PIN_PAD[1] / 2, x + PIN_PAD[0] / 2, y + PIN_PAD[1] / 2)
+
+
+def closer_than(a: Box, b: Box, space: float) -> bool:
+    """Two boxes less than space apart, along x or y where they face each other, or corner to corner."""
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0.0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0.0)
+    return (dx * dx + dy * dy) ** 0.5 < space - 1e-9
+
+
+def contact_boxes(column: Contact, row: str, y0: float, y1: float,
+                  metal1: list[tuple[str, Box]] = (), name: str = "") -> list[Box]:
+    """Cuts and Metal1 of a contacted diffusion. The cuts fill the finger from the rail side; where the
+    Metal1 of the full stack would come closer than M1.b to another net's Metal1 (a wire, a via, a gate
+    contact or a pin), the cuts farthest from the rail are left out, so that a growing finger never
+    reaches wiring. A contact that can't keep even one cut clear is a plan error."""
     cuts = cuts_across(y0, y1, "low" if row == "n" else "high")
-    x0, x1 = column.x, snap(column.x + R.cnt_size)
-    out = [box(CUT[row], x0, c, x1, c + R.cnt_size) for c in cuts]
-    low, high = snap(cuts[0] - R.m1_cnt_endcap), snap(cuts[-1] + R.cnt_size + R.m1_cnt_endcap)
-    out.append(box("metal1", x0, low, x1, high))
+    if row == "p":
+        cuts = cuts[::-1]  # from the rail side
     net = column.rows[row]
-    if net == RAILS[row]:
-        if row == "n":
-            out.append(box("metal1", x0, T.VSS_RAIL[1] - 0.01, x1, low))
+    x0, x1 = column.x, snap(column.x + R.cnt_size)
+    for count in range(len(cuts), 0, -1):
+        kept = sorted(cuts[:count])
+        low, high = snap(kept[0] - R.m1_cnt_endcap), snap(kept[-1] + R.cnt_size + R.m1_cnt_endcap)
+        pad = [box("metal1", x0, low, x1, high)]
+        if net == RAILS[row]:
+            if row == "n":
+                pad.append(box("metal1", x0, T.VSS_RAIL[1] - 0.01, x1, low))
+            else:
+                pad.append(box("metal1", x0, high, x1, T.VDD_RAIL[0] + 0.01))
+        blocked = [(other, shape) for other, shape in metal1 if other != net
+                   and any(closer_than(p, shape, R.m1_space) for p in pad)]
+        if not blocked:
+            return [box(CUT[row], x0, c, x1, c + R.cnt_size) for c in kept] + pad
+    other, shape = blocked[0]
+    raise PlanError(f"{name}: the {row}-row contact of {net} at x {x0} comes closer than M1.b to Metal1 of "
+                    f"{other} at ({shape.x0}, {shape.y0}) to ({shape.x1}, {shape.y1}) even with one cut")
+
+
+def gate_metal1(gate: Gate, drawn: list[Box]) -> list[tuple[str, Box]]:
+    """Metal1 of a gate's contacts with their nets: a split gate's lower contact is the NMOS half's."""
+    pads = [b for b in drawn if b.layer == "metal1"]
+    if gate.split:
+        pads.sort(key=lambda b: b.y0)
+        return [(gate.net, pads[0]), (gate.net_p, pads[1])]
+    return [(gate.net, b) for b in pads]
+
+
+# The router lands on an input pin with a Metal2 wire of M2.d (0.72 um of a 0.20 um wire) on the pin's
+# Metal2 track, Mn.b from the cell's other Metal2 above and below (issue 5's block stalled on pins with less).
+TRACK_ROOM = round(R.m2_area / R.m2_width + 2 * R.m2_space, 4)
+
+
+def track_room(plan: Plan, pin) -> float:
+    """Length of the pin's Metal2 track, through the pin's crossing, that no other net's Metal2 comes
+    within Mn.b of (a 0.20 um wire on the track), bounded by the cell's top and bottom edges."""
+    x, y = T.m2_track(pin.m2), T.m1_track(pin.m1)
+    half = R.m2_width / 2
+    others = [b for wire in plan.wires if wire.layer == "metal2" and wire.net != pin.net
+              for b in wire_boxes(wire)]
+    others += [b for via in plan.vias if via.net != pin.net for b in via_boxes(via) if b.layer == "metal2"]
+    low, high = 0.0, T.ROW_HEIGHT
+    for b in others:
+        if b.x0 >= x + half + R.m2_space - 1e-9 or b.x1 <= x - half - R.m2_space + 1e-9:
+            continue
+        if b.y1 <= y:
+            low = max(low, b.y1)
+        elif b.y0 >= y:
+            high = min(high, b.y0)
         else:
-            out.append(box("metal1", x0, high, x1, T.VDD_RAIL[0] + 0.01))
-    return out
+            return 0.0
+    return round(high - low, 4)
+
+
+def check_track_room(plan: Plan, width: float) -> None:
+    for pin in plan.pins:
+        if pin.direction != "input":
+            continue
+        room = track_room(plan, pin)
+        if room < TRACK_ROOM - 1e-9:
+            raise PlanError(f"{plan.name}: input pin {pin.net} has {room:.3f} um of its Metal2 track "
+                            f"(track {pin.m2}) free of other nets' Metal2, under {TRACK_ROOM} um")
 
 
 def gate_boxes(plan: Plan, gate: Gate, all_runs: dict) -> list[Box]:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from hatch_sizer import template as T
@@ -23,6 +24,36 @@ RAILS = {"n": "VSS", "p": "VDD"}
 
 class PlanError(ValueError):
     """A plan that the generator can't place on the row."""
+
+
+MAX_FINGER = {"n": T.NMOS_MAX_FINGER, "p": T.PMOS_MAX_FINGER}
+
+
+def finger_count(width: float | None, row: str) -> int:
+    """Fingers of a width in its row: one up to the band's largest finger (0.71 um NMOS, 1.07 um PMOS),
+    then one more past each multiple of it."""
+    if not width:
+        return 0
+    return max(1, math.ceil(width / MAX_FINGER[row] - 1e-9))
+
+
+def split_width(width: float | None, count: int) -> list[float | None]:
+    """A width in `count` fingers on the 5 nm grid, the wider ones first."""
+    if not width:
+        return [None] * count
+    units = round(width / T.GRID)
+    base, rest = divmod(units, count)
+    return [snap((base + (1 if i < rest else 0)) * T.GRID) for i in range(count)]
+
+
+def fingers(wn: float | None, wp: float | None) -> list[tuple[float | None, float | None]]:
+    """(NMOS, PMOS) width of each finger of a device pair: as many fingers as the wider need asks,
+    each row split over the fingers that it needs itself, and None in a row past them."""
+    need_n, need_p = finger_count(wn, "n"), finger_count(wp, "p")
+    count = max(need_n, need_p)
+    n = split_width(wn, need_n) + [None] * (count - need_n)
+    p = split_width(wp, need_p) + [None] * (count - need_p)
+    return list(zip(n, p))
 
 
 @dataclass(frozen=True)
