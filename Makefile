@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hatch.toml
 CELLS ?=
 
-.PHONY: all setup cells extract char libs libviews kitlibs kitviews kit block views picture unit signoff test clean
+.PHONY: all setup cells plans plansdoc extract char libs libviews kitlibs kitviews kit block views picture unit signoff test clean
 
 all: cells signoff
 
@@ -24,6 +24,14 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
 # views of every drawn cell under build/
 cells: setup
 	$(PYTHON) -m hatch_sizer build $(CELLS)
+
+# every vector of each flop's list (cells/<flop>/space.toml) drawn in its own root under build/plans/ and
+# put through signoff run --only drc,lvs; the widths table and picture of doc/flops.rst come from it
+plans: setup
+	$(PYTHON) -m hatch_sizer.plans --jobs $(shell nproc)
+
+plansdoc:
+	$(PYTHON) -m hatch_sizer.plans acff_1 acssff_1 tgff_1 --doc doc/flops.rst --picture doc/img/acff_1_least_greatest.png
 
 # netlists with parasitics, the only ones that are characterised
 extract: cells

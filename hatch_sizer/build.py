@@ -55,6 +55,30 @@ class Cell:
         return plan
 
 
+def placed_sites(cell: Cell, sizes: Path | None = None) -> tuple[int, int]:
+    """Placed width in sites of the cell's sizes.toml (or the file given) and of its start.toml, from the
+    plan alone; both vectors are held against the space first."""
+    folder_space = space.load(cell.folder)
+    out = []
+    for path in (sizes or cell.folder / "sizes.toml", cell.folder / "start.toml"):
+        try:
+            vector = folder_space.check(space.read_vector(path), str(path))
+        except space.SpaceError as exc:
+            raise BuildError(str(exc)) from exc
+        out.append(cell.plan(vector).width_sites())
+    return out[0], out[1]
+
+
+def check_no_wider(cell: Cell, sizes: Path | None = None) -> int:
+    """The sizing loop never commits a vector wider than the start: the placed sites of sizes.toml, or
+    BuildError where they pass the start's."""
+    placed, start = placed_sites(cell, sizes)
+    if placed > start:
+        raise BuildError(f"{cell.name}: {sizes or 'sizes.toml'} places in {placed} sites, wider than its start "
+                         f"({start} sites)")
+    return placed
+
+
 def build_cell(cell: Cell, build: Path, sizes: dict | None = None, vector: str = "sizes.toml") -> dict:
     """Render the CDL and the Tcl, run Magic, add the band and write the LEF under build/.
 

@@ -143,6 +143,35 @@ def draw(layout: kdb.Layout, out: Path, width_px: int = IMAGE_WIDTH) -> None:
     view.save_image_with_options(str(out), width_px, height_px, 0, 2, 0, target, False)
 
 
+STACK_GAP = 1.2
+
+
+def stacked(cell: str, shown: list[tuple[str, Path]]) -> kdb.Layout:
+    """One copy of the cell from each GDS, one above the other with a caption beside each."""
+    layout = kdb.Layout()
+    top = layout.create_cell(TOP)
+    labels = layout.layer(kdb.LayerInfo(*LABELS, "labels"))
+    y = 0.0
+    for index, (caption, gds) in enumerate(reversed(shown)):
+        if not gds.is_file():
+            raise PictureError(f"{gds} is missing")
+        source = kdb.Layout()
+        source.read(str(gds))
+        if source.cell(cell) is None:
+            raise PictureError(f"{gds} has no cell {cell}")
+        copy = layout.create_cell(f"{cell}_{index}")
+        copy.copy_tree(source.cell(cell))
+        top.insert(kdb.DCellInstArray(copy.cell_index(), kdb.DTrans(kdb.DVector(0, y))))
+        top.shapes(labels).insert(label(caption, 0.0, y + T.ROW_HEIGHT + LABEL_GAP, kdb.HAlign.HAlignLeft))
+        y += T.ROW_HEIGHT + STACK_GAP
+    return layout
+
+
+def draw_stacked(cell: str, shown: list[tuple[str, Path]], out: Path, width_px: int = IMAGE_WIDTH) -> None:
+    """PNG of the cell at several vectors, the first one on top."""
+    draw(stacked(cell, shown), out, width_px)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m hatch_sizer.picture")
     parser.add_argument("out", type=Path, help="PNG to write")

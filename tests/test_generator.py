@@ -104,7 +104,8 @@ def test_unknown_layer_fails(tmp_path):
 @pytest.mark.parametrize("sizes, cause", [
     ("wn = 0.72\nwp = 0.78\n", "wider than the band"),
     ("wn = 0.14\nwp = 0.78\n", "under Act.a"),
-    ("wn = 0.29\nwp = 0.78\n", "can't hold a contact"),
+    # a finger under 0.30 um takes a pad of Activ for its contacts, 0.03 um farther from the gate
+    ("wn = 0.29\nwp = 0.78\n", "columns need 4 sites, the plan gives 3"),
     ("wn = 0.52\nwp = 1.08\n", "wider than the band"),
     ("wn = 0.52\nwp = 0.14\n", "under Act.a"),
 ])

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from hatch_sizer import template as T
 from hatch_sizer.template import RULES as R, snap
-from hatch_sizer.layout.plan import Box, Break, Contact, Gate, Label, Plan, PlanError, RAILS, box
+from hatch_sizer.layout.plan import Box, Break, Contact, Gate, Label, Plan, PlanError, RAILS, SHORTEST_CONTACTED, box
 
 PIN_PAD = (0.29, 0.21)
 CHANNEL_CENTRE = snap((T.GATE_CHANNEL[0] + T.GATE_CHANNEL[1]) / 2)
@@ -15,7 +15,6 @@ MAX_FINGER = {"n": T.NMOS_MAX_FINGER, "p": T.PMOS_MAX_FINGER}
 DIFF = {"n": "ndiff", "p": "pdiff"}
 FET = {"n": "nfet", "p": "pfet"}
 CUT = {"n": "ndc", "p": "pdc"}
-SHORTEST_CONTACTED = snap(R.cnt_size + 2 * R.cnt_activ_enc)
 
 
 @dataclass
@@ -62,7 +61,19 @@ class Run:
                 if 0 <= i < len(self.columns) and isinstance(self.columns[i], Gate)]
 
     def contact_width(self, index: int) -> float:
-        return min(self.width_of(g) for g in self.neighbours(index))
+        """The narrower gate's width beside the contact, and at least what a cut needs (a pad then)."""
+        return max(min(self.width_of(g) for g in self.neighbours(index)), SHORTEST_CONTACTED)
+
+    def pads(self) -> list[tuple[float, float, float]]:
+        """(x0, x1, width) of the Activ that a contact needs where every gate beside it is narrower."""
+        out = []
+        for index, column in enumerate(self.columns):
+            if isinstance(column, Contact):
+                width = self.contact_width(index)
+                if all(self.width_of(g) < width - 1e-9 for g in self.neighbours(index)):
+                    out.append((snap(column.x - R.cnt_activ_enc), snap(column.x + R.cnt_size + R.cnt_activ_enc),
+                                width))
+        return out
 
     def activ(self) -> list[tuple[float, float, float]]:
         """(x0, x1, width) of each gate's Activ rectangle."""
@@ -190,7 +201,7 @@ def draw(plan: Plan) -> Drawing:
 
     for row, row_runs in all_runs.items():
         for run in row_runs:
-            for x0, x1, finger in run.activ():
+            for x0, x1, finger in run.activ() + run.pads():
                 y0, y1 = band_y(row, finger)
                 boxes.append(box(DIFF[row], x0, y0, x1, y1))
             for index, column in enumerate(run.columns):

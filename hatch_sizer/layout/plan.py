@@ -151,6 +151,17 @@ class Break:
 
 Column = Contact | Gate | Break
 
+# A contact needs Activ of its cut and Cnt.c on both sides; beside a narrower gate that Activ is a pad
+# wider than the gate's, which keeps Gat.d from the gate, so the cut stands Gat.d + Cnt.c from it.
+SHORTEST_CONTACTED = round(R.cnt_size + 2 * R.cnt_activ_enc, 4)
+NARROW_CONTACT_TO_GATE = round(R.gat_to_activ + R.cnt_activ_enc, 4)
+
+
+def contact_to_gate(contact: Contact, gate: Gate) -> float:
+    """Space from a contact's cut to a gate beside it: Cnt.f, or more beside a gate too narrow for a cut."""
+    narrow = any(row in contact.rows and width < SHORTEST_CONTACTED - 1e-9 for row, width in gate.rows.items())
+    return max(R.cnt_activ_to_gate, NARROW_CONTACT_TO_GATE) if narrow else R.cnt_activ_to_gate
+
 
 @dataclass
 class Wire:
@@ -241,18 +252,22 @@ class Plan:
                 if previous is None or isinstance(previous, Break):
                     x += R.cnt_activ_enc
                 else:
-                    x += R.cnt_activ_to_gate
+                    x += contact_to_gate(column, previous)
                 column.x = snap(x)
                 x += R.cnt_size
             elif isinstance(column, Gate):
                 if not column.rows:
                     raise PlanError(f"{self.name}: gate {column.net} crosses no row")
+                for row, width in column.rows.items():
+                    if width < R.act_width - 1e-9:
+                        raise PlanError(f"{self.name}: {row}-row finger of {width} um under gate {column.net} "
+                                        f"is under Act.a ({R.act_width} um)")
                 if column.length < R.gat_width:
                     raise PlanError(f"{self.name}: gate {column.net} is {column.length} um long, under Gat.a ({R.gat_width})")
                 if previous is None or isinstance(previous, Break):
                     x += R.act_extension
                 elif isinstance(previous, Contact):
-                    x += R.cnt_activ_to_gate
+                    x += contact_to_gate(previous, column)
                 else:
                     x += R.gat_space
                 column.x = snap(x)
