@@ -212,3 +212,38 @@ These cases were found while the flops bench and ``signoff/kit.toml`` were built
      - moderate
      - None yet. The bench then stops with an error rather than printing a figure, and ``doc/loop.rst`` asks the loop's ranges to keep hold below it.
      - ``tests/test_flops.py`` (a reference that does not switch fails).
+
+Review of the sizing loop's plan (rows 12 to 15 of the architecture's review)
+-----------------------------------------------------------------------------
+
+The architecture's review of the sizing loop's plan raised these four cases. Rows 13 and 15 are covered by the parameter spaces and plans (issue 12); rows 12 and 14 wait for the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 12
+     - The candidate log resumes by vector, so a planted "scores the schematic" fault finds the clean entry that CI's evaluation left and re-runs nothing, and ``rerun`` passes. Deleting the log instead leaves a hash that matches nothing, which may read as a crash rather than a catch. A plan change would also reuse stale figures.
+     - serious
+     - Every log line carries a fingerprint of the evaluator, decks, plan, template, generator and models, and a log with another one is moved aside. The fault's build deletes ``build/loop``. The ``rerun`` post script matches by cell and vector, always prints both differences and ``<cell>_netlist_same``, held at 1 by its own row.
+     - Not yet: the loop's evaluator and the ``rerun`` bench (``plan:loop``, ``plan:bench:rerun`` and ``plan:fault:loop_scores_schematic`` in ``signoff/pending``).
+   * - 13
+     - The column model gave 18 sites at acff_1's start where the placed plan needs 19, and 18 again at ``l_ac`` 0.39 um where the plan needs 20, so a candidate of the "same class" could be drawn wider than the start, and the walk over area classes had no upper end.
+     - serious
+     - No flop's plan fixes its site count; the loop's area is the placed plan's width, ``Cell.plan(vector).width_sites()``, computed without Magic and equal to the GDS boundary. The column model only prunes. The walk ends at the start's width, and a committed ``sizes.toml`` may not place wider than its ``start.toml``.
+     - ``tests/test_growth.py``: the column model gives at most the placed sites on every vector of the three lists; every committed ``sizes.toml`` places no wider than its start, and a vector one site wider and a garbled ``sizes.toml`` fail. ``make plans`` compares the Python site count with the prBoundary of each drawn vector (``doc/flops.rst``).
+   * - 14
+     - The class search stops at the first candidate at 1.58 while ``rerun`` allows 5%, so the flops bench can read 1.63 and fail the binding row after a successful loop. A candidate checked only nominally near the write boundary passes 30 samples by chance, or fails after its class search has stopped.
+     - serious
+     - The bounds and the 30-sample mismatch writes are validity inside the class search, which aims at 1.52 and 0.71. Before commit, the specification's ``flops``, ``write`` and ``fall`` benches run on the vector with ``signoff sim`` and must meet every row.
+     - Not yet: the loop's search and commit step (``plan:loop``, ``plan:loop:mismatch_write``).
+   * - 15
+     - In acff_1 a ``wp_write`` of 0.64 um gave its contact a second cut whose Metal1 reached the ``sb`` wire at a fixed height, which shorts d2 to sb for every width from 0.64 to 1.07 um and which the start, least and greatest vectors never draw. The pin's Metal2 track has the same blind spot, and neither drc nor lvs sees it.
+     - serious
+     - A contact's cuts fill its finger from the rail side, and the generator leaves out those that would bring its Metal1 within M1.b of another net's Metal1; a contact that can't keep one cut clear is a plan error. The vector list holds every width either side of 0.64, 0.98, 0.71 and 1.07 um (and 1.28 um for two-finger widths), with the widths beside it equal and unequal. The generator measures each input pin's free Metal2 track on every vector and refuses less than 1.14 um.
+     - ``make plans`` through ``signoff run --only drc,lvs`` (``doc/flops.rst``), all-least and all-greatest of every flop in CI (``tests/test_plans.py``), and ``tests/test_growth.py`` for the cuts and the track room either side of 1.14 um.

@@ -236,7 +236,25 @@ Every flop is drawn by its own ``cells/<cell>/layout.py`` on the HatchSite row (
 
 Both kit flops are on the 3.78 um row and have a reset, so they are context, not a like-for-like comparison. The specification's binding limit is 48.98 um2 for every flop, and all three meet it by either measure. The stretch rows (20.97 um2 for acff_1 and 24.19 um2 for acssff_1) are missed.
 
-The AC flops place their master in two diffusions around the input buffer, with the AC elements beside the master inverters, and their slave keepers and Q inverter in the last two diffusions. The NMOS and PMOS contacts of a net are joined on Metal2 where a gate contact stands beside them, and the long nets (m, mb, d1, d2, CLK, s, sb) use a Metal1 lane on each side of the gate contacts and Metal2 lanes over the rails. acssff_1 keeps the same floorplan, and each stack's series node is an uncontacted diffusion between its two gates. tgff_1 needs a diffusion break on both sides of each split gate (a transmission gate or a clocked inverter's clock gate), which is why it is four sites wider. Each ``layout.py`` is fitted to its committed sizes, with one finger a device and fingers under 0.64 um. A vector outside that will need the plan redrawn, which the sizing loop must take into account.
+The AC flops place their master in two diffusions around the input buffer, with the AC elements beside the master inverters, and their slave keepers and Q inverter in the last two diffusions. The NMOS and PMOS contacts of a net are joined on Metal2 where a gate contact stands beside them, and the long nets (m, mb, d1, d2, CLK, s, sb) use a Metal1 lane on each side of the gate contacts and Metal2 lanes over the rails. acssff_1 keeps the same floorplan, and each stack's series node is an uncontacted diffusion between its two gates. tgff_1 needs a diffusion break on both sides of each split gate (a transmission gate or a clocked inverter's clock gate), which is why it is four sites wider.
+
+Plans that follow the vector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each flop has a space of its size vector, ``cells/<cell>/space.toml``, read by ``hatch_sizer.space``: for every name of the CDL template a least and greatest value with a step of 0.01 um, or a list of lengths (0.13, 0.18, 0.26 and 0.39 um for the AC elements and keepers), the most fingers that the plan draws, and the widths drawn beside it. The input buffer, the master inverters (tgff_1's latch inverters) and the output reach 1.42 um on both sides, which is two fingers; the other widths reach one full finger (0.71 um NMOS, 1.07 um PMOS). The template gives each pair of devices that must match one name, so no name is tied to another. A space whose least is above its greatest, whose step does not divide its range, that misses a name of the template or names one it doesn't use, or whose start vector lies outside, is refused with a message that names the entry, and so is a vector outside the space or with a value that is not a number, before anything is drawn.
+
+The plans follow the vector in these ways:
+
+- A width inside one finger moves only Activ and its contacts. A contact's cuts fill its finger from the rail side and step at 0.64 and 0.98 um; where the full stack's Metal1 would come closer than M1.b to another net's Metal1 (a wire, a via, a gate contact or a pin), the generator leaves out the cuts farthest from the rail, so a growing finger never reaches wiring, and a contact that can't keep one cut clear is a plan error.
+- A width past one finger takes two fingers (``hatch_sizer.layout.plan.fingers``); each row is split over the fingers that it needs itself, so a two-finger NMOS beside a one-finger PMOS draws its second gate in the NMOS row only. The columns after it move.
+- A finger narrower than a contact (0.30 um) takes a pad of Activ for each contact beside it, Gat.d from its gate, and the cut stands 0.14 um from the gate instead of 0.11.
+- A longer gate widens its column, and every gate contact, strap and pin is placed from the columns, so no plan fixes its width in sites. ``Cell.plan(vector).width_sites()`` gives the placed width without Magic, and that is the loop's area.
+- Every input pin keeps at least 1.14 um of its Metal2 track free of other nets' Metal2 (a 0.72 um landing for M2.d and 0.21 um on each side), which the generator measures on every vector and refuses below, because neither drc nor lvs sees it and the block's router stalled on such pins (issue 5).
+
+``make plans`` draws every vector of each flop's fixed list in its own root under ``build/plans/<cell>/<vector>/`` and puts it through ``signoff run --only drc,lvs`` with tap_1 beside it: the start, every name at its least and at its greatest with the rest at the start, all least, all greatest, and every width either side of each step of the plan (0.63 and 0.64, 0.97 and 0.98, 1.27 and 1.28 um, and 0.71 and 0.72 um NMOS or 1.07 and 1.08 um PMOS for the widths that take two fingers), once with the widths drawn beside it equal and once unequal. For each vector it also compares the site count from Python with the prBoundary of the GDS that Magic wrote, and the column model's estimate (``hatch_sizer.layout.columns``) with the placed width. A vector that fails stays in the list and is a row ``plan:vectors:<cell>:<vector>`` of ``signoff/pending``. CI runs the all-least and all-greatest vectors of every flop (``tests/test_plans.py``), and ``tests/test_growth.py`` holds the column model to at most the placed width on every vector of the lists and every committed ``sizes.toml`` to place no wider than its ``start.toml``.
+
+.. begin widths: generated by python -m hatch_sizer.plans --doc; do not edit
+.. end widths
 
 Beside the kit's flops
 ----------------------

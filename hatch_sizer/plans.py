@@ -337,7 +337,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=1, help="vectors drawn and judged at once (one root each)")
     parser.add_argument("--root", type=Path, default=ROOT / "build" / "plans")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
-    parser.add_argument("--list", action="store_true", help="print the vector list and stop")
+    parser.add_argument("--list", action="store_true", help="print the vector list with each placed width "
+                                                         "in sites (from Python, no Magic) and stop")
     parser.add_argument("--doc", type=Path, help="write the widths table into this document from the reports "
                                                 "under --root, and draw nothing")
     parser.add_argument("--picture", type=Path, help="with --doc: PNG of the first cell at its all_least and "
@@ -351,7 +352,11 @@ def main(argv: list[str] | None = None) -> int:
             for cell in args.cells:
                 folder = ROOT / "cells" / cell
                 for label, vector in space.load(folder).vectors(space.read_vector(folder / "start.toml")):
-                    print(cell, label, " ".join(f"{k}={v}" for k, v in vector.items()))
+                    try:
+                        sites = f"{build.Cell(cell).plan(vector).width_sites()} sites"
+                    except PlanError as exc:
+                        sites = f"plan error ({exc})"
+                    print(cell, label, sites, " ".join(f"{k}={v}" for k, v in vector.items()))
             return 0
         only = [o for o in args.only.split(",") if o] if args.only else None
         if args.doc:

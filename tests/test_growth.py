@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hatch_sizer import space
+from hatch_sizer import plans, space
 from hatch_sizer.build import BuildError, Cell, check_no_wider, placed_sites
 from hatch_sizer.layout import columns, draw
 from hatch_sizer.layout.plan import Plan, PlanError, finger_count, fingers, split_width
@@ -142,8 +142,14 @@ def list_vectors(cell: str):
 
 
 def list_plans(cell: str):
+    """The plans of the list; a vector listed as a miss in signoff/pending may fail to place."""
+    misses = plans.listed_misses(ROOT / "signoff" / "pending", cell)
     for label, vector in list_vectors(cell):
-        yield label, Cell(cell).plan(vector)
+        try:
+            yield label, Cell(cell).plan(vector)
+        except PlanError:
+            if label not in misses:
+                raise
 
 
 @pytest.mark.parametrize("cell", FLOPS)

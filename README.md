@@ -34,6 +34,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `make libviews` | the same, copied over `lib/` and `verilog/`, and the results table of `doc/characterisation.rst` written from them |
 | `make kit` | the kit's reference cells extracted and characterised into `build/lib/kit_tt.lib` and `build/lib/kit_ss.lib`, then `signoff run signoff/kit.toml`; `make kitviews` copies the two over `lib/` |
 | `make picture` | redraws `doc/img/row_inv_1_tap_1.png` from the built GDS |
+| `make plans` | every vector of each flop's list (`cells/<flop>/space.toml`) drawn in its own root under `build/plans/` and put through `signoff run --only drc,lvs` (about 20 s a vector); `python3 -m hatch_sizer.plans acff_1 --only all_least,all_greatest` picks some, `--list` prints the list |
+| `make plansdoc` | writes the widths table of `doc/flops.rst` and `doc/img/acff_1_least_greatest.png` from the last `make plans` |
 | `.venv/bin/python -m hatch_sizer.write tgff_1 acff_1 acssff_1` | the write check of the flops' schematics at tt and ss, with the width margins |
 | `signoff sim signoff/hatch.toml write` | the write bench on the extracted flops, without judging it |
 | `signoff sim signoff/hatch.toml flops -j 2`, then `.venv/bin/python -m hatch_sizer.comparison build/signoff/hatch.sim.flops/spec/flops` | the flops bench at tt and ss, then the comparison table of `doc/flops.rst` and `doc/img/flops_energy.png` from it |
