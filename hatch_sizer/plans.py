@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -112,8 +113,9 @@ def judge(report: Path) -> dict:
 
 
 def prepare_tap(root: Path) -> Path:
-    """tap_1's views and the site LEF, built once and copied into every vector's root."""
-    folder = root / "tap_1"
+    """tap_1's views and the site LEF, built once a run (its own folder, since runs of other cells may
+    share the root) and copied into every vector's root."""
+    folder = root / f"tap_1.{os.getpid()}"
     build.build_cell(build.Cell("tap_1"), folder)
     shutil.copyfile(ROOT / "lef" / "hatch_site.lef", folder / "lef" / "hatch_site.lef")
     return folder
@@ -219,6 +221,7 @@ def run(cells: list[str], only: list[str] | None, jobs: int, root: Path, pending
             sites = f"{result.get('sites', '-')}/{result.get('boundary_sites', '-')}/{result.get('estimate_sites', '-')}"
             print(f"[{done}/{total}] {cell} {result['vector']}: {result['verdict']} sites {sites}"
                   + (f"  {result['reason'][:300]}" if result.get("reason") else ""), flush=True)
+    shutil.rmtree(tap, ignore_errors=True)
     status = 0
     for cell in cells:
         misses = listed_misses(pending, cell)
