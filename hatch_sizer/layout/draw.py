@@ -348,7 +348,7 @@ def split_gate_boxes(plan: Plan, gate: Gate, heights: dict) -> list[Box]:
         raise PlanError(f"{plan.name}: split gate {gate.net}/{gate.net_p} needs both contact positions")
     half_pad = R.cnt_size / 2 + R.cnt_poly_enc
     for side, centre in (("NMOS", gate.contact), ("PMOS", gate.contact_p)):
-        if x0 - half_pad - R.gat_space < centre < x1 + half_pad + R.gat_space:
+        if x0 - half_pad - R.gat_space + 1e-9 < centre < x1 + half_pad + R.gat_space - 1e-9:
             raise PlanError(f"{plan.name}: the {side} contact of split gate {gate.net}/{gate.net_p} "
                             f"at x {centre} is within Gat.b of its gate")
     if (gate.contact - gate.centre) * (gate.contact_p - gate.centre) > 0:
