@@ -273,3 +273,22 @@ def test_vias_of_two_nets_keep_more_than_v1b(gap, fails):
             draw.draw(plan)
     else:
         draw.draw(plan)
+
+
+# a split gate's contacts exactly Gat.b from the gate, where x 3.24 + 0.15 + 0.18 is 3.5700000000000003 in floats
+
+def split_at(contact_p: float):
+    from hatch_sizer.layout.plan import Gate
+    gate = Gate("cn", wn=0.30, wp=0.45, contact=2.78, net_p="cp", contact_p=contact_p)
+    gate.x = 3.11
+    heights = {"n": draw.band_y("n", 0.30), "p": draw.band_y("p", 0.45)}
+    return draw.split_gate_boxes(Plan("split"), gate, heights)
+
+
+def test_split_gate_contact_exactly_gat_b_away_draws():
+    assert [b for b in split_at(3.57) if b.layer == "pc"]
+
+
+def test_split_gate_contact_5nm_inside_gat_b_fails():
+    with pytest.raises(PlanError, match="within Gat.b of its gate"):
+        split_at(3.565)
