@@ -1,6 +1,9 @@
 """Wiring rows and steps shared by the floorplans of the AC flops."""
 
-from hatch_sizer.layout.plan import Plan
+import math
+
+from hatch_sizer import template
+from hatch_sizer.layout.plan import Plan, PlanError
 
 # wiring rows
 N_STRIP = 0.63
@@ -50,3 +53,22 @@ def metal2_strap(p: Plan, net: str, x: float, top: str = "h") -> None:
     p.wire("metal2", net, [(x, N_STRIP), (x, P_STRIP)])
     p.wire("metal1", net, [(x, N_STRETCH), (x, N_STRIP)])
     p.wire("metal1", net, [(x, P_STRIP), (x, P_STRETCH)])
+
+
+def rails(*pairs) -> tuple[str | None, str | None]:
+    """Rail nets of a contact beside fingers of (NMOS, PMOS) widths, None in a row that none crosses."""
+    return ("VSS" if any(n for n, _ in pairs) else None, "VDD" if any(w for _, w in pairs) else None)
+
+
+def row_nets(net: str, finger: tuple) -> tuple[str | None, str | None]:
+    """The net in each row that a finger of (NMOS, PMOS) widths crosses, None in the other."""
+    return (net if finger[0] else None, net if finger[1] else None)
+
+
+def track_from(x: float, before: bool = False) -> tuple[int, float]:
+    """Index and x of the first Metal2 track at or right of x, or with before, at or left of x."""
+    steps = (x - template.M2_OFFSET) / template.M2_PITCH
+    index = math.floor(steps + 1e-9) if before else math.ceil(steps - 1e-9)
+    if index < 0:
+        raise PlanError(f"no Metal2 track at or left of x {x}")
+    return index, template.m2_track(index)
