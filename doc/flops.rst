@@ -241,7 +241,7 @@ The AC flops place their master in two diffusions around the input buffer, with 
 Plans that follow the vector
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each flop has a space of its size vector, ``cells/<cell>/space.toml``, read by ``hatch_sizer.space``: for every name of the CDL template a least and greatest value with a step of 0.01 um, or a list of lengths (0.13, 0.18, 0.26 and 0.39 um for the AC elements and keepers), the most fingers that the plan draws, and the widths drawn beside it. The input buffer, the master inverters (tgff_1's latch inverters) and the output reach 1.42 um on both sides, which is two fingers; the other widths reach one full finger (0.71 um NMOS, 1.07 um PMOS). The template gives each pair of devices that must match one name, so no name is tied to another. A space whose least is above its greatest, whose step does not divide its range, that misses a name of the template or names one it doesn't use, or whose start vector lies outside, is refused with a message that names the entry, and so is a vector outside the space or with a value that is not a number, before anything is drawn.
+Each flop has a space of its size vector, ``cells/<cell>/space.toml``, read by ``hatch_sizer.space``: for every name of the CDL template a least and greatest value with a step of 0.01 um, or a list of lengths (0.13, 0.18, 0.26 and 0.39 um for the AC elements and keepers), the most fingers that the plan draws, and the widths drawn beside it. The input buffer, the master inverters (tgff_1's latch inverters) and the output reach 1.42 um on both sides, which is two fingers; the other widths reach one full finger (0.71 um NMOS, 1.07 um PMOS). Every width starts at 0.30 um, except the NMOS keepers of the AC flops (``wn_slave``), which start at 0.15 um because the D-to-Q study (``doc/study/dq_reach.rst``) reached its best vectors with them. The template gives each pair of devices that must match one name, so no name is tied to another. A space whose least is above its greatest, whose step does not divide its range, that misses a name of the template or names one it doesn't use, or whose start vector lies outside, is refused with a message that names the entry, and so is a vector outside the space or with a value that is not a number, before anything is drawn.
 
 The plans follow the vector in these ways:
 
