@@ -118,8 +118,8 @@ def kit_view(layout: kdb.Layout, top: str, shown: set[tuple[int, int]]) -> lay.L
     return view
 
 
-def draw(layout: kdb.Layout, out: Path, width_px: int = IMAGE_WIDTH) -> None:
-    view = kit_view(layout, TOP, SHOWN)
+def draw(layout: kdb.Layout, out: Path, width_px: int = IMAGE_WIDTH, shown: dict = SHOWN) -> None:
+    view = kit_view(layout, TOP, set(shown))
     view.set_config("default-font-size", "2")
 
     # the boundary is dashed and thin in the kit's file
@@ -168,8 +168,8 @@ def stacked(cell: str, shown: list[tuple[str, Path]]) -> kdb.Layout:
 
 
 def draw_stacked(cell: str, shown: list[tuple[str, Path]], out: Path, width_px: int = IMAGE_WIDTH) -> None:
-    """PNG of the cell at several vectors, the first one on top."""
-    draw(stacked(cell, shown), out, width_px)
+    """PNG of the cell at several vectors, the first one on top, with Via1 and Metal2 too."""
+    draw(stacked(cell, shown), out, width_px, SHOWN | {(19, 0): "Via1", (10, 0): "Metal2"})
 
 
 def main(argv: list[str] | None = None) -> int:
