@@ -8,147 +8,145 @@ load acff_1 -silent
 box values -0.31 1.5 9.43 3.75
 paint nwell
 # ndiff
-box values 0.11 0.48 0.92 1.08
+box values 0.11 0.48 0.92 0.78
 paint ndiff
-box values 0.62 0.48 1.53 1.08
+box values 0.62 0.48 1.43 0.78
 paint ndiff
-box values 1.26 0.48 2.07 0.78
+box values 1.64 0.48 2.45 1.08
 paint ndiff
-box values 2.465 0.48 3.275 0.78
+box values 2.15 0.48 3.06 1.08
 paint ndiff
-box values 2.975 0.48 3.785 0.78
+box values 2.79 0.48 3.6 0.78
 paint ndiff
-box values 4.595 0.48 5.405 0.78
+box values 4.35 0.48 5.16 0.78
 paint ndiff
-box values 5.135 0.48 6.045 1.08
+box values 4.89 0.48 5.8 1.08
 paint ndiff
-box values 5.745 0.48 6.525 1.08
+box values 5.5 0.48 6.28 1.08
 paint ndiff
-box values 6.255 0.48 7.195 0.78
+box values 6.01 0.48 6.95 0.78
 paint ndiff
-box values 7.405 0.48 8.345 0.78
+box values 7.16 0.48 8.1 0.78
 paint ndiff
-box values 8.075 0.48 8.855 0.9
+box values 7.83 0.48 8.61 0.9
 paint ndiff
 # pdiff
-box values 0.11 2.28 0.92 2.88
+box values 0.11 2.43 0.92 2.88
 paint pdiff
-box values 0.62 2.28 1.53 2.88
+box values 0.62 2.43 1.43 2.88
 paint pdiff
-box values 1.26 2.38 2.07 2.88
+box values 1.64 2.28 2.45 2.88
 paint pdiff
-box values 2.465 2.43 3.275 2.88
+box values 2.15 2.28 3.06 2.88
 paint pdiff
-box values 2.975 2.43 3.785 2.88
+box values 2.79 2.38 3.6 2.88
 paint pdiff
-box values 4.595 2.38 5.405 2.88
+box values 4.35 2.38 5.16 2.88
 paint pdiff
-box values 5.135 2.28 6.045 2.88
+box values 4.89 2.28 5.8 2.88
 paint pdiff
-box values 5.745 2.28 6.525 2.88
+box values 5.5 2.28 6.28 2.88
 paint pdiff
-box values 6.255 2.58 7.195 2.88
+box values 6.01 2.58 6.95 2.88
 paint pdiff
-box values 7.405 2.58 8.345 2.88
+box values 7.16 2.58 8.1 2.88
 paint pdiff
-box values 8.075 2.24 8.855 2.88
+box values 7.83 2.24 8.61 2.88
 paint pdiff
 # poly
 box values 0.45 0.3 0.58 3.06
 paint poly
-box values 0.11 1.35 0.41 1.65
+box values 0.45 1.35 0.75 1.65
 paint poly
-box values 0.26 1.35 0.58 1.65
+box values 0.96 0.3 1.09 3.06
 paint poly
-box values 0.96 0.3 1.22 3.06
+box values 0.975 1.35 1.275 1.65
 paint poly
-box values 0.94 1.35 1.24 1.65
+box values 1.98 0.3 2.11 3.06
 paint poly
-box values 1.6 0.3 1.73 3.06
+box values 1.895 1.35 2.195 1.65
 paint poly
-box values 2.01 1.35 2.31 1.65
+box values 2.49 0.3 2.75 3.06
 paint poly
-box values 1.6 1.35 2.16 1.65
+box values 2.47 1.35 2.77 1.65
 paint poly
-box values 2.805 0.3 2.935 3.06
+box values 3.13 0.3 3.26 3.06
 paint poly
-box values 2.805 1.35 3.105 1.65
+box values 3.93 1.35 4.23 1.65
 paint poly
-box values 3.315 0.3 3.445 3.06
+box values 3.13 1.35 4.08 1.65
 paint poly
-box values 4.215 1.35 4.515 1.65
+box values 4.69 0.3 4.82 3.06
 paint poly
-box values 3.315 1.35 4.365 1.65
+box values 3.93 1.35 4.23 1.65
 paint poly
-box values 4.935 0.3 5.065 3.06
+box values 4.08 1.35 4.82 1.65
 paint poly
-box values 4.695 1.35 4.995 1.65
+box values 5.2 0.3 5.46 3.06
 paint poly
-box values 5.445 0.3 5.705 3.06
+box values 5.18 1.35 5.48 1.65
 paint poly
-box values 5.425 1.35 5.725 1.65
+box values 5.84 0.3 5.97 3.06
 paint poly
-box values 6.085 0.3 6.215 3.06
+box values 5.755 1.35 6.055 1.65
 paint poly
-box values 6.115 1.35 6.415 1.65
+box values 6.35 0.3 6.61 3.06
 paint poly
-box values 6.595 0.3 6.855 3.06
+box values 6.33 1.35 6.63 1.65
 paint poly
-box values 6.595 1.35 6.895 1.65
+box values 7.5 0.3 7.76 3.06
 paint poly
-box values 7.745 0.3 8.005 3.06
+box values 7.48 1.35 7.78 1.65
 paint poly
-box values 7.725 1.35 8.025 1.65
+box values 8.14 0.3 8.27 3.06
 paint poly
-box values 8.385 0.3 8.515 3.06
-paint poly
-box values 8.215 1.35 8.515 1.65
+box values 7.97 1.35 8.27 1.65
 paint poly
 # nfet
-box values 0.45 0.48 0.58 1.08
+box values 0.45 0.48 0.58 0.78
 paint nfet
-box values 0.96 0.48 1.22 1.08
+box values 0.96 0.48 1.09 0.78
 paint nfet
-box values 1.6 0.48 1.73 0.78
+box values 1.98 0.48 2.11 1.08
 paint nfet
-box values 2.805 0.48 2.935 0.78
+box values 2.49 0.48 2.75 1.08
 paint nfet
-box values 3.315 0.48 3.445 0.78
+box values 3.13 0.48 3.26 0.78
 paint nfet
-box values 4.935 0.48 5.065 0.78
+box values 4.69 0.48 4.82 0.78
 paint nfet
-box values 5.445 0.48 5.705 1.08
+box values 5.2 0.48 5.46 1.08
 paint nfet
-box values 6.085 0.48 6.215 1.08
+box values 5.84 0.48 5.97 1.08
 paint nfet
-box values 6.595 0.48 6.855 0.78
+box values 6.35 0.48 6.61 0.78
 paint nfet
-box values 7.745 0.48 8.005 0.78
+box values 7.5 0.48 7.76 0.78
 paint nfet
-box values 8.385 0.48 8.515 0.9
+box values 8.14 0.48 8.27 0.9
 paint nfet
 # pfet
-box values 0.45 2.28 0.58 2.88
+box values 0.45 2.43 0.58 2.88
 paint pfet
-box values 0.96 2.28 1.22 2.88
+box values 0.96 2.43 1.09 2.88
 paint pfet
-box values 1.6 2.38 1.73 2.88
+box values 1.98 2.28 2.11 2.88
 paint pfet
-box values 2.805 2.43 2.935 2.88
+box values 2.49 2.28 2.75 2.88
 paint pfet
-box values 3.315 2.43 3.445 2.88
+box values 3.13 2.38 3.26 2.88
 paint pfet
-box values 4.935 2.38 5.065 2.88
+box values 4.69 2.38 4.82 2.88
 paint pfet
-box values 5.445 2.28 5.705 2.88
+box values 5.2 2.28 5.46 2.88
 paint pfet
-box values 6.085 2.28 6.215 2.88
+box values 5.84 2.28 5.97 2.88
 paint pfet
-box values 6.595 2.58 6.855 2.88
+box values 6.35 2.58 6.61 2.88
 paint pfet
-box values 7.745 2.58 8.005 2.88
+box values 7.5 2.58 7.76 2.88
 paint pfet
-box values 8.385 2.24 8.515 2.88
+box values 8.14 2.24 8.27 2.88
 paint pfet
 # metal1
 box values 0.0 -0.15 9.12 0.15
@@ -157,470 +155,452 @@ box values 0.0 3.21 9.12 3.51
 paint metal1
 box values 0.18 0.5 0.34 0.76
 paint metal1
-box values 0.18 0.14 0.34 0.5
-paint metal1
 box values 0.69 0.5 0.85 0.76
 paint metal1
-box values 1.33 0.5 1.49 0.76
+box values 0.69 0.14 0.85 0.5
 paint metal1
-box values 1.84 0.5 2.0 0.76
+box values 1.2 0.5 1.36 0.76
 paint metal1
-box values 2.535 0.5 2.695 0.76
+box values 1.71 0.5 1.87 0.76
 paint metal1
-box values 3.045 0.5 3.205 0.76
+box values 1.71 0.14 1.87 0.5
 paint metal1
-box values 3.045 0.14 3.205 0.5
+box values 2.22 0.5 2.38 0.76
 paint metal1
-box values 3.555 0.5 3.715 0.76
+box values 2.86 0.5 3.02 0.76
 paint metal1
-box values 4.665 0.5 4.825 0.76
+box values 3.37 0.5 3.53 0.76
 paint metal1
-box values 5.175 0.5 5.335 0.76
+box values 4.42 0.5 4.58 0.76
 paint metal1
-box values 5.815 0.5 5.975 0.76
+box values 4.93 0.5 5.09 0.76
 paint metal1
-box values 6.325 0.5 6.485 0.76
+box values 5.57 0.5 5.73 0.76
 paint metal1
-box values 6.325 0.14 6.485 0.5
+box values 6.08 0.5 6.24 0.76
 paint metal1
-box values 6.965 0.5 7.125 0.76
+box values 6.08 0.14 6.24 0.5
 paint metal1
-box values 7.475 0.5 7.635 0.76
+box values 6.72 0.5 6.88 0.76
 paint metal1
-box values 8.115 0.5 8.275 0.76
+box values 7.23 0.5 7.39 0.76
 paint metal1
-box values 8.115 0.14 8.275 0.5
+box values 7.87 0.5 8.03 0.76
 paint metal1
-box values 8.625 0.5 8.785 0.76
+box values 7.87 0.14 8.03 0.5
+paint metal1
+box values 8.38 0.5 8.54 0.76
 paint metal1
 box values 0.18 2.6 0.34 2.86
 paint metal1
-box values 0.18 2.86 0.34 3.22
-paint metal1
 box values 0.69 2.6 0.85 2.86
 paint metal1
-box values 1.33 2.6 1.49 2.86
+box values 0.69 2.86 0.85 3.22
 paint metal1
-box values 1.84 2.6 2.0 2.86
+box values 1.2 2.6 1.36 2.86
 paint metal1
-box values 2.535 2.6 2.695 2.86
+box values 1.71 2.6 1.87 2.86
 paint metal1
-box values 3.045 2.6 3.205 2.86
+box values 1.71 2.86 1.87 3.22
 paint metal1
-box values 3.045 2.86 3.205 3.22
+box values 2.22 2.6 2.38 2.86
 paint metal1
-box values 3.555 2.6 3.715 2.86
+box values 2.86 2.6 3.02 2.86
 paint metal1
-box values 4.665 2.6 4.825 2.86
+box values 3.37 2.6 3.53 2.86
 paint metal1
-box values 5.175 2.6 5.335 2.86
+box values 4.42 2.6 4.58 2.86
 paint metal1
-box values 5.815 2.6 5.975 2.86
+box values 4.93 2.6 5.09 2.86
 paint metal1
-box values 6.325 2.6 6.485 2.86
+box values 5.57 2.6 5.73 2.86
 paint metal1
-box values 6.325 2.86 6.485 3.22
+box values 6.08 2.6 6.24 2.86
 paint metal1
-box values 6.965 2.6 7.125 2.86
+box values 6.08 2.86 6.24 3.22
 paint metal1
-box values 7.475 2.6 7.635 2.86
+box values 6.72 2.6 6.88 2.86
 paint metal1
-box values 8.115 2.6 8.275 2.86
+box values 7.23 2.6 7.39 2.86
 paint metal1
-box values 8.115 2.86 8.275 3.22
+box values 7.87 2.6 8.03 2.86
 paint metal1
-box values 8.625 2.26 8.785 2.86
+box values 7.87 2.86 8.03 3.22
 paint metal1
-box values 0.18 1.37 0.34 1.63
+box values 8.38 2.26 8.54 2.86
 paint metal1
-box values 1.01 1.37 1.17 1.63
+box values 0.52 1.37 0.68 1.63
 paint metal1
-box values 2.08 1.37 2.24 1.63
+box values 1.045 1.37 1.205 1.63
 paint metal1
-box values 2.875 1.37 3.035 1.63
+box values 1.965 1.37 2.125 1.63
 paint metal1
-box values 4.285 1.37 4.445 1.63
+box values 2.54 1.37 2.7 1.63
 paint metal1
-box values 4.765 1.37 4.925 1.63
+box values 4.0 1.37 4.16 1.63
 paint metal1
-box values 5.495 1.37 5.655 1.63
+box values 4.0 1.37 4.16 1.63
 paint metal1
-box values 6.185 1.37 6.345 1.63
+box values 5.25 1.37 5.41 1.63
 paint metal1
-box values 6.665 1.37 6.825 1.63
+box values 5.825 1.37 5.985 1.63
 paint metal1
-box values 7.795 1.37 7.955 1.63
+box values 6.4 1.37 6.56 1.63
 paint metal1
-box values 8.285 1.37 8.445 1.63
+box values 7.55 1.37 7.71 1.63
 paint metal1
-box values 0.69 0.33 0.85 0.71
+box values 8.04 1.37 8.2 1.63
 paint metal1
-box values 0.69 2.65 0.85 3.03
+box values 2.22 0.33 2.38 0.71
 paint metal1
-box values 1.33 0.33 1.49 0.71
+box values 2.22 2.65 2.38 3.03
 paint metal1
-box values 1.33 2.65 1.49 3.03
+box values 2.86 0.33 3.02 0.71
 paint metal1
-box values 5.175 0.33 5.335 0.71
+box values 2.86 2.65 3.02 3.03
 paint metal1
-box values 5.175 2.65 5.335 3.03
+box values 4.93 0.33 5.09 0.71
 paint metal1
-box values 5.815 0.33 5.975 0.71
+box values 4.93 2.65 5.09 3.03
 paint metal1
-box values 5.815 2.65 5.975 3.03
+box values 5.57 0.33 5.73 0.71
 paint metal1
-box values 6.965 0.33 7.125 0.71
+box values 5.57 2.65 5.73 3.03
 paint metal1
-box values 6.965 2.65 7.125 3.03
+box values 6.72 0.33 6.88 0.71
 paint metal1
-box values 7.475 0.33 7.635 0.71
+box values 6.72 2.65 6.88 3.03
 paint metal1
-box values 7.475 2.65 7.635 3.03
+box values 7.23 0.33 7.39 0.71
 paint metal1
-box values 2.535 0.55 2.695 2.81
+box values 7.23 2.65 7.39 3.03
 paint metal1
-box values 3.555 0.55 3.715 2.81
+box values 1.2 0.33 1.36 0.71
 paint metal1
-box values 8.625 0.55 8.785 2.81
+box values 1.2 2.65 1.36 3.03
 paint metal1
-box values 0.18 1.42 0.595 1.58
+box values 0.18 0.55 0.34 2.81
 paint metal1
-box values 6.07 1.42 6.43 1.58
+box values 8.38 0.55 8.54 2.81
 paint metal1
-box values 1.01 0.97 1.17 1.58
+box values 0.52 1.37 0.865 1.63
 paint metal1
-box values 1.01 0.97 1.945 1.13
+box values 0.575 1.115 0.865 1.63
 paint metal1
-box values 3.555 2.65 4.825 2.81
+box values 0.18 1.835 5.41 1.995
 paint metal1
-box values 1.84 2.65 2.695 2.81
+box values 5.25 1.42 5.41 1.995
 paint metal1
-box values 4.285 1.42 4.445 1.995
+box values 1.045 1.42 1.205 1.995
 paint metal1
-box values 4.285 1.835 5.655 1.995
+box values 3.37 1.835 3.53 2.81
 paint metal1
-box values 5.495 1.42 5.655 1.995
+box values 1.2 0.55 1.36 1.13
 paint metal1
-box values 2.015 1.355 2.305 1.825
+box values 1.2 0.97 3.53 1.13
 paint metal1
-box values 2.08 1.42 2.24 2.36
+box values 2.54 0.97 2.7 1.58
 paint metal1
-box values 4.72 1.42 5.23 1.58
+box values 4.42 2.65 4.58 3.03
 paint metal1
-box values 2.875 1.37 3.25 1.63
+box values 4.0 1.18 4.16 1.58
 paint metal1
-box values 2.975 1.355 3.265 1.825
+box values 1.685 1.355 2.125 1.645
 paint metal1
-box values 1.84 0.33 2.0 0.71
+box values 5.825 1.355 6.21 1.645
 paint metal1
-box values 3.92 0.55 4.08 2.36
+box values 3.37 0.33 3.53 0.71
 paint metal1
-box values 3.92 2.2 8.445 2.36
+box values 4.42 2.2 8.2 2.36
 paint metal1
-box values 8.285 1.42 8.445 2.36
+box values 8.04 1.42 8.2 2.36
 paint metal1
-box values 6.665 1.42 6.825 2.36
+box values 6.4 1.42 6.56 2.36
 paint metal1
-box values 4.665 0.55 4.825 1.13
+box values 4.42 0.55 4.58 1.13
 paint metal1
-box values 4.665 0.97 7.955 1.13
+box values 4.42 0.97 7.71 1.13
 paint metal1
-box values 7.795 0.97 7.955 1.58
+box values 7.55 0.97 7.71 1.58
 paint metal1
-box values 8.6 0.735 8.985 0.945
+box values 8.355 0.735 8.985 0.945
 paint metal1
-box values 0.625 0.525 0.915 0.735
+box values 2.155 0.525 2.445 0.735
 paint metal1
-box values 0.625 2.625 0.915 2.835
+box values 2.155 2.625 2.445 2.835
 paint metal1
-box values 1.265 0.525 1.555 0.735
+box values 2.795 0.525 3.085 0.735
 paint metal1
-box values 1.265 2.625 1.555 2.835
+box values 2.795 2.625 3.085 2.835
 paint metal1
-box values 5.11 0.525 5.4 0.735
+box values 4.865 0.525 5.155 0.735
 paint metal1
-box values 5.11 2.625 5.4 2.835
+box values 4.865 2.625 5.155 2.835
 paint metal1
-box values 5.75 0.525 6.04 0.735
+box values 5.505 0.525 5.795 0.735
 paint metal1
-box values 5.75 2.625 6.04 2.835
+box values 5.505 2.625 5.795 2.835
 paint metal1
-box values 6.9 0.525 7.19 0.735
+box values 6.655 0.525 6.945 0.735
 paint metal1
-box values 6.9 2.625 7.19 2.835
+box values 6.655 2.625 6.945 2.835
 paint metal1
-box values 7.41 0.525 7.7 0.735
+box values 7.165 0.525 7.455 0.735
 paint metal1
-box values 7.41 2.625 7.7 2.835
+box values 7.165 2.625 7.455 2.835
 paint metal1
-box values 0.155 1.355 0.365 1.645
+box values 1.135 0.525 1.425 0.735
 paint metal1
-box values 6.245 1.355 6.455 1.645
+box values 1.135 2.625 1.425 2.835
 paint metal1
-box values 1.72 0.945 2.01 1.155
+box values 0.615 1.115 0.825 1.405
 paint metal1
-box values 3.53 0.905 3.74 1.195
+box values 3.305 0.945 3.595 1.155
 paint metal1
-box values 2.51 2.135 2.72 2.425
+box values 4.355 2.625 4.645 2.835
 paint metal1
-box values 4.26 1.355 4.47 1.645
+box values 1.685 1.355 1.895 1.645
 paint metal1
-box values 2.015 2.175 2.305 2.385
+box values 6.0 1.355 6.21 1.645
 paint metal1
-box values 4.695 1.355 4.905 1.645
+box values 3.305 0.525 3.595 0.735
 paint metal1
-box values 3.015 1.535 3.225 1.825
+box values 4.355 2.175 4.645 2.385
 paint metal1
-box values 1.775 0.525 2.065 0.735
+box values 7.165 2.175 7.455 2.385
 paint metal1
-box values 3.895 0.485 4.105 0.775
+box values 6.655 0.945 6.945 1.155
 paint metal1
-box values 7.41 2.175 7.7 2.385
+box values 0.575 1.155 0.865 1.365
 paint metal1
-box values 6.9 0.945 7.19 1.155
-paint metal1
-box values 2.975 1.575 3.265 1.785
-paint metal1
-box values 2.015 1.575 2.305 1.785
+box values 3.935 1.155 4.225 1.365
 paint metal1
 box values 8.735 0.735 9.025 0.945
 paint metal1
 # metal2
-box values 0.67 0.53 0.87 2.83
+box values 2.2 0.53 2.4 2.83
 paint metal2
-box values 1.31 0.53 1.51 2.83
+box values 2.84 0.53 3.04 2.83
 paint metal2
-box values 5.155 0.53 5.355 2.83
+box values 4.91 0.53 5.11 2.83
 paint metal2
-box values 5.795 0.53 5.995 2.83
+box values 5.55 0.53 5.75 2.83
 paint metal2
-box values 6.945 0.53 7.145 2.83
+box values 6.7 0.53 6.9 2.83
 paint metal2
-box values 7.455 0.53 7.655 2.83
+box values 7.21 0.53 7.41 2.83
 paint metal2
-box values 0.16 0.105 0.36 1.6
+box values 1.18 0.53 1.38 2.83
 paint metal2
-box values 0.16 0.105 5.355 0.305
+box values 0.62 0.89 0.82 1.63
 paint metal2
-box values 5.155 0.105 5.355 0.73
+box values 3.35 0.95 3.55 2.83
 paint metal2
-box values 1.31 2.63 1.51 3.255
+box values 3.35 2.63 4.6 2.83
 paint metal2
-box values 1.31 3.055 6.45 3.255
+box values 1.69 0.105 1.89 1.6
 paint metal2
-box values 6.25 1.4 6.45 3.255
+box values 1.69 0.105 5.11 0.305
 paint metal2
-box values 1.765 0.95 3.735 1.15
+box values 4.91 0.105 5.11 0.73
 paint metal2
-box values 2.515 2.18 4.465 2.38
+box values 2.84 2.63 3.04 3.255
 paint metal2
-box values 4.265 1.4 4.465 2.38
+box values 2.84 3.055 6.205 3.255
 paint metal2
-box values 2.06 2.18 2.26 2.79
+box values 6.005 1.4 6.205 3.255
 paint metal2
-box values 2.06 2.59 4.9 2.79
+box values 3.35 0.53 4.6 0.73
 paint metal2
-box values 4.7 1.4 4.9 2.79
+box values 4.4 0.53 4.6 2.38
 paint metal2
-box values 2.75 1.58 3.49 1.78
+box values 2.155 0.53 2.445 0.73
 paint metal2
-box values 1.82 0.53 4.1 0.73
+box values 2.155 2.63 2.445 2.83
 paint metal2
-box values 0.625 0.53 0.915 0.73
+box values 2.795 0.53 3.085 0.73
 paint metal2
-box values 0.625 2.63 0.915 2.83
+box values 2.795 2.63 3.085 2.83
 paint metal2
-box values 1.265 0.53 1.555 0.73
+box values 4.865 0.53 5.155 0.73
 paint metal2
-box values 1.265 2.63 1.555 2.83
+box values 4.865 2.63 5.155 2.83
 paint metal2
-box values 5.11 0.53 5.4 0.73
+box values 5.505 0.53 5.795 0.73
 paint metal2
-box values 5.11 2.63 5.4 2.83
+box values 5.505 2.63 5.795 2.83
 paint metal2
-box values 5.75 0.53 6.04 0.73
+box values 6.655 0.53 6.945 0.73
 paint metal2
-box values 5.75 2.63 6.04 2.83
+box values 6.655 2.63 6.945 2.83
 paint metal2
-box values 6.9 0.53 7.19 0.73
+box values 7.165 0.53 7.455 0.73
 paint metal2
-box values 6.9 2.63 7.19 2.83
+box values 7.165 2.63 7.455 2.83
 paint metal2
-box values 7.41 0.53 7.7 0.73
+box values 1.135 0.53 1.425 0.73
 paint metal2
-box values 7.41 2.63 7.7 2.83
+box values 1.135 2.63 1.425 2.83
 paint metal2
-box values 0.16 1.355 0.36 1.645
+box values 0.62 1.115 0.82 1.405
 paint metal2
-box values 6.25 1.355 6.45 1.645
+box values 3.305 0.95 3.595 1.15
 paint metal2
-box values 1.72 0.95 2.01 1.15
+box values 4.355 2.63 4.645 2.83
 paint metal2
-box values 3.49 0.95 3.78 1.15
+box values 1.69 1.355 1.89 1.645
 paint metal2
-box values 2.47 2.18 2.76 2.38
+box values 6.005 1.355 6.205 1.645
 paint metal2
-box values 4.265 1.355 4.465 1.645
+box values 3.305 0.53 3.595 0.73
 paint metal2
-box values 2.06 2.135 2.26 2.425
+box values 4.355 2.18 4.645 2.38
 paint metal2
-box values 4.7 1.355 4.9 1.645
+box values 7.21 2.135 7.41 2.425
 paint metal2
-box values 2.975 1.58 3.265 1.78
-paint metal2
-box values 1.775 0.53 2.065 0.73
-paint metal2
-box values 3.855 0.53 4.145 0.73
-paint metal2
-box values 7.455 2.135 7.655 2.425
-paint metal2
-box values 6.945 0.905 7.145 1.195
+box values 6.7 0.905 6.9 1.195
 paint metal2
 # ndc
 box values 0.18 0.55 0.34 0.71
 paint ndc
 box values 0.69 0.55 0.85 0.71
 paint ndc
-box values 1.33 0.55 1.49 0.71
+box values 1.2 0.55 1.36 0.71
 paint ndc
-box values 1.84 0.55 2.0 0.71
+box values 1.71 0.55 1.87 0.71
 paint ndc
-box values 2.535 0.55 2.695 0.71
+box values 2.22 0.55 2.38 0.71
 paint ndc
-box values 3.045 0.55 3.205 0.71
+box values 2.86 0.55 3.02 0.71
 paint ndc
-box values 3.555 0.55 3.715 0.71
+box values 3.37 0.55 3.53 0.71
 paint ndc
-box values 4.665 0.55 4.825 0.71
+box values 4.42 0.55 4.58 0.71
 paint ndc
-box values 5.175 0.55 5.335 0.71
+box values 4.93 0.55 5.09 0.71
 paint ndc
-box values 5.815 0.55 5.975 0.71
+box values 5.57 0.55 5.73 0.71
 paint ndc
-box values 6.325 0.55 6.485 0.71
+box values 6.08 0.55 6.24 0.71
 paint ndc
-box values 6.965 0.55 7.125 0.71
+box values 6.72 0.55 6.88 0.71
 paint ndc
-box values 7.475 0.55 7.635 0.71
+box values 7.23 0.55 7.39 0.71
 paint ndc
-box values 8.115 0.55 8.275 0.71
+box values 7.87 0.55 8.03 0.71
 paint ndc
-box values 8.625 0.55 8.785 0.71
+box values 8.38 0.55 8.54 0.71
 paint ndc
 # pdc
 box values 0.18 2.65 0.34 2.81
 paint pdc
 box values 0.69 2.65 0.85 2.81
 paint pdc
-box values 1.33 2.65 1.49 2.81
+box values 1.2 2.65 1.36 2.81
 paint pdc
-box values 1.84 2.65 2.0 2.81
+box values 1.71 2.65 1.87 2.81
 paint pdc
-box values 2.535 2.65 2.695 2.81
+box values 2.22 2.65 2.38 2.81
 paint pdc
-box values 3.045 2.65 3.205 2.81
+box values 2.86 2.65 3.02 2.81
 paint pdc
-box values 3.555 2.65 3.715 2.81
+box values 3.37 2.65 3.53 2.81
 paint pdc
-box values 4.665 2.65 4.825 2.81
+box values 4.42 2.65 4.58 2.81
 paint pdc
-box values 5.175 2.65 5.335 2.81
+box values 4.93 2.65 5.09 2.81
 paint pdc
-box values 5.815 2.65 5.975 2.81
+box values 5.57 2.65 5.73 2.81
 paint pdc
-box values 6.325 2.65 6.485 2.81
+box values 6.08 2.65 6.24 2.81
 paint pdc
-box values 6.965 2.65 7.125 2.81
+box values 6.72 2.65 6.88 2.81
 paint pdc
-box values 7.475 2.65 7.635 2.81
+box values 7.23 2.65 7.39 2.81
 paint pdc
-box values 8.115 2.65 8.275 2.81
+box values 7.87 2.65 8.03 2.81
 paint pdc
-box values 8.625 2.31 8.785 2.47
+box values 8.38 2.31 8.54 2.47
 paint pdc
-box values 8.625 2.65 8.785 2.81
+box values 8.38 2.65 8.54 2.81
 paint pdc
 # pc
-box values 0.18 1.42 0.34 1.58
+box values 0.52 1.42 0.68 1.58
 paint pc
-box values 1.01 1.42 1.17 1.58
+box values 1.045 1.42 1.205 1.58
 paint pc
-box values 2.08 1.42 2.24 1.58
+box values 1.965 1.42 2.125 1.58
 paint pc
-box values 2.875 1.42 3.035 1.58
+box values 2.54 1.42 2.7 1.58
 paint pc
-box values 4.285 1.42 4.445 1.58
+box values 4.0 1.42 4.16 1.58
 paint pc
-box values 4.765 1.42 4.925 1.58
+box values 4.0 1.42 4.16 1.58
 paint pc
-box values 5.495 1.42 5.655 1.58
+box values 5.25 1.42 5.41 1.58
 paint pc
-box values 6.185 1.42 6.345 1.58
+box values 5.825 1.42 5.985 1.58
 paint pc
-box values 6.665 1.42 6.825 1.58
+box values 6.4 1.42 6.56 1.58
 paint pc
-box values 7.795 1.42 7.955 1.58
+box values 7.55 1.42 7.71 1.58
 paint pc
-box values 8.285 1.42 8.445 1.58
+box values 8.04 1.42 8.2 1.58
 paint pc
 # via1
-box values 0.67 0.53 0.87 0.73
+box values 2.2 0.53 2.4 0.73
 paint via1
-box values 0.67 2.63 0.87 2.83
+box values 2.2 2.63 2.4 2.83
 paint via1
-box values 1.31 0.53 1.51 0.73
+box values 2.84 0.53 3.04 0.73
 paint via1
-box values 1.31 2.63 1.51 2.83
+box values 2.84 2.63 3.04 2.83
 paint via1
-box values 5.155 0.53 5.355 0.73
+box values 4.91 0.53 5.11 0.73
 paint via1
-box values 5.155 2.63 5.355 2.83
+box values 4.91 2.63 5.11 2.83
 paint via1
-box values 5.795 0.53 5.995 0.73
+box values 5.55 0.53 5.75 0.73
 paint via1
-box values 5.795 2.63 5.995 2.83
+box values 5.55 2.63 5.75 2.83
 paint via1
-box values 6.945 0.53 7.145 0.73
+box values 6.7 0.53 6.9 0.73
 paint via1
-box values 6.945 2.63 7.145 2.83
+box values 6.7 2.63 6.9 2.83
 paint via1
-box values 7.455 0.53 7.655 0.73
+box values 7.21 0.53 7.41 0.73
 paint via1
-box values 7.455 2.63 7.655 2.83
+box values 7.21 2.63 7.41 2.83
 paint via1
-box values 0.16 1.4 0.36 1.6
+box values 1.18 0.53 1.38 0.73
 paint via1
-box values 6.25 1.4 6.45 1.6
+box values 1.18 2.63 1.38 2.83
 paint via1
-box values 1.765 0.95 1.965 1.15
+box values 0.62 1.16 0.82 1.36
 paint via1
-box values 3.535 0.95 3.735 1.15
+box values 3.35 0.95 3.55 1.15
 paint via1
-box values 2.515 2.18 2.715 2.38
+box values 4.4 2.63 4.6 2.83
 paint via1
-box values 4.265 1.4 4.465 1.6
+box values 1.69 1.4 1.89 1.6
 paint via1
-box values 2.06 2.18 2.26 2.38
+box values 6.005 1.4 6.205 1.6
 paint via1
-box values 4.7 1.4 4.9 1.6
+box values 3.35 0.53 3.55 0.73
 paint via1
-box values 3.02 1.58 3.22 1.78
+box values 4.4 2.18 4.6 2.38
 paint via1
-box values 1.82 0.53 2.02 0.73
+box values 7.21 2.18 7.41 2.38
 paint via1
-box values 3.9 0.53 4.1 0.73
-paint via1
-box values 7.455 2.18 7.655 2.38
-paint via1
-box values 6.945 0.95 7.145 1.15
+box values 6.7 0.95 6.9 1.15
 paint via1
 # ports
-box values 2.975 1.575 3.265 1.785
+box values 0.575 1.155 0.865 1.365
 label D c metal1
 port make 1
 port use signal
 port class input
-box values 2.015 1.575 2.305 1.785
+box values 3.935 1.155 4.225 1.365
 label CLK c metal1
 port make 2
 port use signal
