@@ -8,171 +8,173 @@ load acssff_1 -silent
 box values -0.31 1.5 9.43 3.75
 paint nwell
 # ndiff
-box values 0.11 0.48 0.92 1.08
+box values 0.11 0.48 0.92 0.78
 paint ndiff
-box values 0.62 0.48 1.53 1.08
+box values 0.62 0.48 1.43 0.78
 paint ndiff
-box values 1.26 0.48 2.07 0.78
+box values 1.64 0.48 2.45 1.08
 paint ndiff
-box values 2.28 0.48 3.09 0.78
+box values 2.15 0.48 3.06 1.08
 paint ndiff
 box values 2.79 0.48 3.6 0.78
 paint ndiff
-box values 4.385 0.48 5.195 0.78
+box values 4.335 0.48 5.145 0.78
 paint ndiff
-box values 4.925 0.48 5.835 1.08
+box values 4.875 0.48 5.785 1.08
 paint ndiff
-box values 5.535 0.48 6.315 1.08
+box values 5.485 0.48 6.265 1.08
 paint ndiff
-box values 6.045 0.48 6.695 0.78
+box values 5.995 0.48 6.645 0.78
 paint ndiff
-box values 6.515 0.48 7.165 0.78
+box values 6.465 0.48 7.115 0.78
 paint ndiff
-box values 7.375 0.48 8.025 0.78
+box values 7.325 0.48 7.975 0.78
 paint ndiff
-box values 7.845 0.48 8.495 0.78
+box values 7.795 0.48 8.445 0.78
 paint ndiff
-box values 8.225 0.48 9.005 0.9
+box values 8.175 0.48 8.955 0.9
 paint ndiff
 # pdiff
-box values 0.11 2.28 0.92 2.88
+box values 0.11 2.43 0.92 2.88
 paint pdiff
-box values 0.62 2.28 1.53 2.88
+box values 0.62 2.43 1.43 2.88
 paint pdiff
-box values 1.26 2.38 2.07 2.88
+box values 1.64 2.28 2.45 2.88
 paint pdiff
-box values 2.28 2.43 3.09 2.88
+box values 2.15 2.28 3.06 2.88
 paint pdiff
-box values 2.79 2.43 3.6 2.88
+box values 2.79 2.38 3.6 2.88
 paint pdiff
-box values 4.385 2.38 5.195 2.88
+box values 4.335 2.38 5.145 2.88
 paint pdiff
-box values 4.925 2.28 5.835 2.88
+box values 4.875 2.28 5.785 2.88
 paint pdiff
-box values 5.535 2.28 6.315 2.88
+box values 5.485 2.28 6.265 2.88
 paint pdiff
-box values 6.045 2.58 6.695 2.88
+box values 5.995 2.58 6.645 2.88
 paint pdiff
-box values 6.515 2.58 7.165 2.88
+box values 6.465 2.58 7.115 2.88
 paint pdiff
-box values 7.375 2.58 8.025 2.88
+box values 7.325 2.58 7.975 2.88
 paint pdiff
-box values 7.845 2.58 8.495 2.88
+box values 7.795 2.58 8.445 2.88
 paint pdiff
-box values 8.225 2.24 9.005 2.88
+box values 8.175 2.24 8.955 2.88
 paint pdiff
 # poly
 box values 0.45 0.3 0.58 3.06
 paint poly
-box values 0.11 1.35 0.41 1.65
+box values 0.48 1.35 0.78 1.65
 paint poly
-box values 0.26 1.35 0.58 1.65
+box values 0.96 0.3 1.09 3.06
 paint poly
-box values 0.96 0.3 1.22 3.06
+box values 1.13 1.35 1.43 1.65
 paint poly
-box values 0.94 1.35 1.24 1.65
+box values 0.96 1.35 1.28 1.65
 paint poly
-box values 1.6 0.3 1.73 3.06
+box values 1.98 0.3 2.11 3.06
 paint poly
-box values 1.53 1.35 1.83 1.65
+box values 1.64 1.35 1.94 1.65
 paint poly
-box values 2.62 0.3 2.75 3.06
+box values 1.79 1.35 2.11 1.65
 paint poly
-box values 2.49 1.35 2.79 1.65
+box values 2.49 0.3 2.75 3.06
+paint poly
+box values 2.47 1.35 2.77 1.65
 paint poly
 box values 3.13 0.3 3.26 3.06
 paint poly
-box values 4.03 1.35 4.33 1.65
+box values 3.93 1.35 4.23 1.65
 paint poly
-box values 3.13 1.35 4.18 1.65
+box values 3.13 1.35 4.08 1.65
 paint poly
-box values 4.725 0.3 4.855 3.06
+box values 4.675 0.3 4.805 3.06
 paint poly
-box values 4.51 1.35 4.81 1.65
+box values 3.93 1.35 4.23 1.65
 paint poly
-box values 5.235 0.3 5.495 3.06
+box values 4.08 1.35 4.805 1.65
 paint poly
-box values 5.215 1.35 5.515 1.65
+box values 5.185 0.3 5.445 3.06
 paint poly
-box values 5.875 0.3 6.005 3.06
+box values 5.165 1.35 5.465 1.65
 paint poly
-box values 5.905 1.35 6.205 1.65
+box values 5.825 0.3 5.955 3.06
 paint poly
-box values 6.385 0.3 6.515 3.06
+box values 5.855 1.35 6.155 1.65
 paint poly
-box values 6.385 1.35 6.685 1.65
+box values 6.335 0.3 6.465 3.06
 paint poly
-box values 6.695 0.3 6.825 3.06
+box values 6.405 1.35 6.705 1.65
 paint poly
-box values 6.385 1.35 6.685 1.65
+box values 6.645 0.3 6.775 3.06
 paint poly
-box values 6.535 1.35 6.825 1.65
+box values 6.405 1.35 6.705 1.65
 paint poly
-box values 7.715 0.3 7.845 3.06
+box values 7.665 0.3 7.795 3.06
 paint poly
-box values 7.785 1.35 8.085 1.65
+box values 7.735 1.35 8.035 1.65
 paint poly
-box values 8.025 0.3 8.155 3.06
+box values 7.975 0.3 8.105 3.06
 paint poly
-box values 7.785 1.35 8.085 1.65
+box values 7.735 1.35 8.035 1.65
 paint poly
-box values 8.535 0.3 8.665 3.06
+box values 8.485 0.3 8.615 3.06
 paint poly
-box values 8.365 1.35 8.665 1.65
+box values 8.315 1.35 8.615 1.65
 paint poly
 # nfet
-box values 0.45 0.48 0.58 1.08
+box values 0.45 0.48 0.58 0.78
 paint nfet
-box values 0.96 0.48 1.22 1.08
+box values 0.96 0.48 1.09 0.78
 paint nfet
-box values 1.6 0.48 1.73 0.78
+box values 1.98 0.48 2.11 1.08
 paint nfet
-box values 2.62 0.48 2.75 0.78
+box values 2.49 0.48 2.75 1.08
 paint nfet
 box values 3.13 0.48 3.26 0.78
 paint nfet
-box values 4.725 0.48 4.855 0.78
+box values 4.675 0.48 4.805 0.78
 paint nfet
-box values 5.235 0.48 5.495 1.08
+box values 5.185 0.48 5.445 1.08
 paint nfet
-box values 5.875 0.48 6.005 1.08
+box values 5.825 0.48 5.955 1.08
 paint nfet
-box values 6.385 0.48 6.515 0.78
+box values 6.335 0.48 6.465 0.78
 paint nfet
-box values 6.695 0.48 6.825 0.78
+box values 6.645 0.48 6.775 0.78
 paint nfet
-box values 7.715 0.48 7.845 0.78
+box values 7.665 0.48 7.795 0.78
 paint nfet
-box values 8.025 0.48 8.155 0.78
+box values 7.975 0.48 8.105 0.78
 paint nfet
-box values 8.535 0.48 8.665 0.9
+box values 8.485 0.48 8.615 0.9
 paint nfet
 # pfet
-box values 0.45 2.28 0.58 2.88
+box values 0.45 2.43 0.58 2.88
 paint pfet
-box values 0.96 2.28 1.22 2.88
+box values 0.96 2.43 1.09 2.88
 paint pfet
-box values 1.6 2.38 1.73 2.88
+box values 1.98 2.28 2.11 2.88
 paint pfet
-box values 2.62 2.43 2.75 2.88
+box values 2.49 2.28 2.75 2.88
 paint pfet
-box values 3.13 2.43 3.26 2.88
+box values 3.13 2.38 3.26 2.88
 paint pfet
-box values 4.725 2.38 4.855 2.88
+box values 4.675 2.38 4.805 2.88
 paint pfet
-box values 5.235 2.28 5.495 2.88
+box values 5.185 2.28 5.445 2.88
 paint pfet
-box values 5.875 2.28 6.005 2.88
+box values 5.825 2.28 5.955 2.88
 paint pfet
-box values 6.385 2.58 6.515 2.88
+box values 6.335 2.58 6.465 2.88
 paint pfet
-box values 6.695 2.58 6.825 2.88
+box values 6.645 2.58 6.775 2.88
 paint pfet
-box values 7.715 2.58 7.845 2.88
+box values 7.665 2.58 7.795 2.88
 paint pfet
-box values 8.025 2.58 8.155 2.88
+box values 7.975 2.58 8.105 2.88
 paint pfet
-box values 8.535 2.24 8.665 2.88
+box values 8.485 2.24 8.615 2.88
 paint pfet
 # metal1
 box values 0.0 -0.15 9.12 0.15
@@ -181,488 +183,480 @@ box values 0.0 3.21 9.12 3.51
 paint metal1
 box values 0.18 0.5 0.34 0.76
 paint metal1
-box values 0.18 0.14 0.34 0.5
-paint metal1
 box values 0.69 0.5 0.85 0.76
 paint metal1
-box values 1.33 0.5 1.49 0.76
+box values 0.69 0.14 0.85 0.5
 paint metal1
-box values 1.84 0.5 2.0 0.76
+box values 1.2 0.5 1.36 0.76
 paint metal1
-box values 2.35 0.5 2.51 0.76
+box values 1.71 0.5 1.87 0.76
+paint metal1
+box values 1.71 0.14 1.87 0.5
+paint metal1
+box values 2.22 0.5 2.38 0.76
 paint metal1
 box values 2.86 0.5 3.02 0.76
 paint metal1
-box values 2.86 0.14 3.02 0.5
-paint metal1
 box values 3.37 0.5 3.53 0.76
 paint metal1
-box values 4.455 0.5 4.615 0.76
+box values 4.405 0.5 4.565 0.76
 paint metal1
-box values 4.965 0.5 5.125 0.76
+box values 4.915 0.5 5.075 0.76
 paint metal1
-box values 5.605 0.5 5.765 0.76
+box values 5.555 0.5 5.715 0.76
 paint metal1
-box values 6.115 0.5 6.275 0.76
+box values 6.065 0.5 6.225 0.76
 paint metal1
-box values 6.115 0.14 6.275 0.5
+box values 6.065 0.14 6.225 0.5
 paint metal1
-box values 6.935 0.5 7.095 0.76
+box values 6.885 0.5 7.045 0.76
 paint metal1
-box values 7.445 0.5 7.605 0.76
+box values 7.395 0.5 7.555 0.76
 paint metal1
-box values 8.265 0.5 8.425 0.76
+box values 8.215 0.5 8.375 0.76
 paint metal1
-box values 8.265 0.14 8.425 0.5
+box values 8.215 0.14 8.375 0.5
 paint metal1
-box values 8.775 0.5 8.935 0.76
+box values 8.725 0.5 8.885 0.76
 paint metal1
 box values 0.18 2.6 0.34 2.86
 paint metal1
-box values 0.18 2.86 0.34 3.22
-paint metal1
 box values 0.69 2.6 0.85 2.86
 paint metal1
-box values 1.33 2.6 1.49 2.86
+box values 0.69 2.86 0.85 3.22
 paint metal1
-box values 1.84 2.6 2.0 2.86
+box values 1.2 2.6 1.36 2.86
 paint metal1
-box values 2.35 2.6 2.51 2.86
+box values 1.71 2.6 1.87 2.86
+paint metal1
+box values 1.71 2.86 1.87 3.22
+paint metal1
+box values 2.22 2.6 2.38 2.86
 paint metal1
 box values 2.86 2.6 3.02 2.86
 paint metal1
-box values 2.86 2.86 3.02 3.22
-paint metal1
 box values 3.37 2.6 3.53 2.86
 paint metal1
-box values 4.455 2.6 4.615 2.86
+box values 4.405 2.6 4.565 2.86
 paint metal1
-box values 4.965 2.6 5.125 2.86
+box values 4.915 2.6 5.075 2.86
 paint metal1
-box values 5.605 2.6 5.765 2.86
+box values 5.555 2.6 5.715 2.86
 paint metal1
-box values 6.115 2.6 6.275 2.86
+box values 6.065 2.6 6.225 2.86
 paint metal1
-box values 6.115 2.86 6.275 3.22
+box values 6.065 2.86 6.225 3.22
 paint metal1
-box values 6.935 2.6 7.095 2.86
+box values 6.885 2.6 7.045 2.86
 paint metal1
-box values 7.445 2.6 7.605 2.86
+box values 7.395 2.6 7.555 2.86
 paint metal1
-box values 8.265 2.6 8.425 2.86
+box values 8.215 2.6 8.375 2.86
 paint metal1
-box values 8.265 2.86 8.425 3.22
+box values 8.215 2.86 8.375 3.22
 paint metal1
-box values 8.775 2.26 8.935 2.86
+box values 8.725 2.26 8.885 2.86
 paint metal1
-box values 0.18 1.37 0.34 1.63
+box values 0.55 1.37 0.71 1.63
 paint metal1
-box values 1.01 1.37 1.17 1.63
+box values 1.2 1.37 1.36 1.63
 paint metal1
-box values 1.6 1.37 1.76 1.63
+box values 1.71 1.37 1.87 1.63
 paint metal1
-box values 2.56 1.37 2.72 1.63
+box values 2.54 1.37 2.7 1.63
 paint metal1
-box values 4.1 1.37 4.26 1.63
+box values 4.0 1.37 4.16 1.63
 paint metal1
-box values 4.58 1.37 4.74 1.63
+box values 4.0 1.37 4.16 1.63
 paint metal1
-box values 5.285 1.37 5.445 1.63
+box values 5.235 1.37 5.395 1.63
 paint metal1
-box values 5.975 1.37 6.135 1.63
+box values 5.925 1.37 6.085 1.63
 paint metal1
-box values 6.455 1.37 6.615 1.63
+box values 6.475 1.37 6.635 1.63
 paint metal1
-box values 6.455 1.37 6.615 1.63
+box values 6.475 1.37 6.635 1.63
 paint metal1
-box values 7.855 1.37 8.015 1.63
+box values 7.805 1.37 7.965 1.63
 paint metal1
-box values 7.855 1.37 8.015 1.63
+box values 7.805 1.37 7.965 1.63
 paint metal1
-box values 8.435 1.37 8.595 1.63
+box values 8.385 1.37 8.545 1.63
 paint metal1
-box values 0.685 0.33 0.845 0.71
+box values 1.2 0.33 1.36 0.71
 paint metal1
-box values 0.685 2.65 0.845 3.03
+box values 1.2 2.65 1.36 3.03
 paint metal1
-box values 4.965 0.33 5.125 0.71
+box values 2.22 0.33 2.38 0.71
 paint metal1
-box values 4.965 2.65 5.125 3.03
+box values 2.22 2.65 2.38 3.03
 paint metal1
-box values 5.605 0.33 5.765 0.71
+box values 2.86 0.33 3.02 0.71
 paint metal1
-box values 5.605 2.65 5.765 3.03
+box values 2.86 2.65 3.02 3.03
 paint metal1
-box values 6.935 0.33 7.095 0.71
+box values 4.915 0.33 5.075 0.71
 paint metal1
-box values 6.935 2.65 7.095 3.03
+box values 4.915 2.65 5.075 3.03
 paint metal1
-box values 7.445 0.33 7.605 0.71
+box values 5.555 0.33 5.715 0.71
 paint metal1
-box values 7.445 2.65 7.605 3.03
+box values 5.555 2.65 5.715 3.03
 paint metal1
-box values 1.185 0.33 1.345 0.71
+box values 6.885 0.33 7.045 0.71
 paint metal1
-box values 1.185 2.65 1.345 3.03
+box values 6.885 2.65 7.045 3.03
 paint metal1
-box values 3.37 0.55 3.53 2.81
+box values 7.395 0.33 7.555 0.71
 paint metal1
-box values 8.775 0.55 8.935 2.81
+box values 7.395 2.65 7.555 3.03
 paint metal1
-box values 2.35 0.55 2.51 1.13
+box values 8.725 0.55 8.885 2.81
 paint metal1
-box values 2.155 0.97 2.51 1.13
+box values 0.18 0.33 0.34 0.71
 paint metal1
-box values 2.155 0.97 2.315 2.165
+box values 0.18 2.65 0.34 3.03
 paint metal1
-box values 2.155 2.005 2.51 2.165
+box values 0.18 2.2 0.34 2.81
 paint metal1
-box values 2.35 2.005 2.51 2.81
+box values 0.18 2.2 3.53 2.36
 paint metal1
-box values 0.18 1.42 0.595 1.58
+box values 3.37 2.2 3.53 2.81
 paint metal1
-box values 5.86 1.42 6.22 1.58
+box values 1.2 1.42 1.36 2.36
 paint metal1
-box values 1.01 0.97 1.17 1.58
+box values 3.37 1.835 3.53 2.36
 paint metal1
-box values 1.01 0.97 1.8 1.13
+box values 3.37 1.835 5.395 1.995
 paint metal1
-box values 3.37 2.65 4.615 2.81
+box values 5.235 1.42 5.395 1.995
 paint metal1
-box values 1.84 2.65 2.51 2.81
+box values 1.2 0.55 1.36 1.13
 paint metal1
-box values 4.1 1.42 4.26 1.995
+box values 1.2 0.97 3.475 1.13
 paint metal1
-box values 4.1 1.835 5.445 1.995
+box values 2.54 0.97 2.7 1.58
 paint metal1
-box values 5.285 1.42 5.445 1.995
+box values 4.405 2.65 4.565 3.03
 paint metal1
-box values 1.535 1.355 1.825 1.825
+box values 1.71 1.42 2.125 1.58
 paint metal1
-box values 1.6 1.42 1.76 2.36
+box values 5.81 1.42 6.17 1.58
 paint metal1
-box values 4.555 1.42 5.02 1.58
+box values 3.37 0.33 3.53 0.71
 paint metal1
-box values 2.495 1.355 2.785 1.825
+box values 4.455 2.2 8.545 2.36
 paint metal1
-box values 1.84 0.33 2.0 0.71
+box values 8.385 1.42 8.545 2.36
 paint metal1
-box values 3.735 0.55 3.895 2.36
+box values 6.475 1.42 6.635 2.36
 paint metal1
-box values 3.735 2.2 8.595 2.36
+box values 4.405 0.55 4.565 1.13
 paint metal1
-box values 8.435 1.42 8.595 2.36
+box values 4.405 0.97 7.965 1.13
 paint metal1
-box values 6.455 1.42 6.615 2.36
+box values 7.805 0.97 7.965 1.58
 paint metal1
-box values 4.455 0.55 4.615 1.13
+box values 3.935 1.115 4.225 1.645
 paint metal1
-box values 4.455 0.97 8.015 1.13
+box values 0.575 1.355 0.865 1.825
 paint metal1
-box values 7.855 0.97 8.015 1.58
+box values 8.7 0.735 8.985 0.945
 paint metal1
-box values 8.75 0.735 8.985 0.945
+box values 1.135 0.525 1.425 0.735
 paint metal1
-box values 0.62 0.525 0.91 0.735
+box values 1.135 2.625 1.425 2.835
 paint metal1
-box values 0.62 2.625 0.91 2.835
+box values 2.155 0.525 2.445 0.735
 paint metal1
-box values 4.9 0.525 5.19 0.735
+box values 2.155 2.625 2.445 2.835
 paint metal1
-box values 4.9 2.625 5.19 2.835
+box values 2.795 0.525 3.085 0.735
 paint metal1
-box values 5.54 0.525 5.83 0.735
+box values 2.795 2.625 3.085 2.835
 paint metal1
-box values 5.54 2.625 5.83 2.835
+box values 4.85 0.525 5.14 0.735
 paint metal1
-box values 6.87 0.525 7.16 0.735
+box values 4.85 2.625 5.14 2.835
 paint metal1
-box values 6.87 2.625 7.16 2.835
+box values 5.49 0.525 5.78 0.735
 paint metal1
-box values 7.38 0.525 7.67 0.735
+box values 5.49 2.625 5.78 2.835
 paint metal1
-box values 7.38 2.625 7.67 2.835
+box values 6.82 0.525 7.11 0.735
 paint metal1
-box values 1.12 0.525 1.41 0.735
+box values 6.82 2.625 7.11 2.835
 paint metal1
-box values 1.12 2.625 1.41 2.835
+box values 7.33 0.525 7.62 0.735
 paint metal1
-box values 0.155 1.355 0.365 1.645
+box values 7.33 2.625 7.62 2.835
 paint metal1
-box values 6.035 1.355 6.245 1.645
+box values 0.115 0.525 0.405 0.735
 paint metal1
-box values 1.575 0.945 1.865 1.155
+box values 0.115 2.625 0.405 2.835
 paint metal1
-box values 3.345 0.905 3.555 1.195
+box values 3.25 0.945 3.54 1.155
 paint metal1
-box values 2.325 2.135 2.535 2.425
+box values 4.34 2.625 4.63 2.835
 paint metal1
-box values 4.075 1.355 4.285 1.645
+box values 1.685 1.355 1.895 1.645
 paint metal1
-box values 1.535 2.175 1.825 2.385
+box values 5.985 1.355 6.195 1.645
 paint metal1
-box values 4.53 1.355 4.74 1.645
+box values 3.305 0.525 3.595 0.735
 paint metal1
-box values 2.535 1.535 2.745 1.825
+box values 4.39 2.175 4.68 2.385
 paint metal1
-box values 1.775 0.525 2.065 0.735
+box values 7.33 2.175 7.62 2.385
 paint metal1
-box values 3.71 0.485 3.92 0.775
+box values 6.82 0.945 7.11 1.155
 paint metal1
-box values 7.38 2.175 7.67 2.385
+box values 0.615 1.535 0.825 1.825
 paint metal1
-box values 6.87 0.945 7.16 1.155
+box values 0.575 1.575 0.865 1.785
 paint metal1
-box values 2.495 1.575 2.785 1.785
-paint metal1
-box values 1.535 1.575 1.825 1.785
+box values 3.935 1.155 4.225 1.365
 paint metal1
 box values 8.735 0.735 9.025 0.945
 paint metal1
 # metal2
-box values 0.665 0.53 0.865 2.83
+box values 1.18 0.53 1.38 2.83
 paint metal2
-box values 4.945 0.53 5.145 2.83
+box values 2.2 0.53 2.4 2.83
 paint metal2
-box values 5.585 0.53 5.785 2.83
+box values 2.84 0.53 3.04 2.83
 paint metal2
-box values 6.915 0.53 7.115 2.83
+box values 4.895 0.53 5.095 2.83
 paint metal2
-box values 7.425 0.53 7.625 2.83
+box values 5.535 0.53 5.735 2.83
 paint metal2
-box values 1.165 0.53 1.365 2.83
+box values 6.865 0.53 7.065 2.83
 paint metal2
-box values 0.16 0.105 0.36 1.6
+box values 7.375 0.53 7.575 2.83
 paint metal2
-box values 0.16 0.105 5.145 0.305
+box values 0.16 0.53 0.36 2.83
 paint metal2
-box values 4.945 0.105 5.145 0.73
+box values 3.295 0.95 3.495 2.83
 paint metal2
-box values 1.165 2.63 1.365 3.255
+box values 3.295 2.63 4.585 2.83
 paint metal2
-box values 1.165 3.055 6.24 3.255
+box values 1.69 0.105 1.89 1.6
 paint metal2
-box values 6.04 1.4 6.24 3.255
+box values 1.69 0.105 5.095 0.305
 paint metal2
-box values 1.62 0.95 3.55 1.15
+box values 4.895 0.105 5.095 0.73
 paint metal2
-box values 2.33 2.18 4.28 2.38
+box values 2.84 2.63 3.04 3.255
 paint metal2
-box values 4.08 1.4 4.28 2.38
+box values 2.84 3.055 6.19 3.255
 paint metal2
-box values 1.58 2.18 1.78 2.79
+box values 5.99 1.4 6.19 3.255
 paint metal2
-box values 1.58 2.59 4.69 2.79
+box values 3.35 0.53 4.635 0.73
 paint metal2
-box values 4.49 2.18 4.69 2.79
+box values 4.435 0.53 4.635 2.38
 paint metal2
-box values 4.49 2.18 4.735 2.38
+box values 0.62 1.31 0.82 2.05
 paint metal2
-box values 4.535 1.4 4.735 2.38
+box values 1.135 0.53 1.425 0.73
 paint metal2
-box values 2.27 1.58 3.01 1.78
+box values 1.135 2.63 1.425 2.83
 paint metal2
-box values 1.82 0.53 3.915 0.73
+box values 2.155 0.53 2.445 0.73
 paint metal2
-box values 0.62 0.53 0.91 0.73
+box values 2.155 2.63 2.445 2.83
 paint metal2
-box values 0.62 2.63 0.91 2.83
+box values 2.795 0.53 3.085 0.73
 paint metal2
-box values 4.9 0.53 5.19 0.73
+box values 2.795 2.63 3.085 2.83
 paint metal2
-box values 4.9 2.63 5.19 2.83
+box values 4.85 0.53 5.14 0.73
 paint metal2
-box values 5.54 0.53 5.83 0.73
+box values 4.85 2.63 5.14 2.83
 paint metal2
-box values 5.54 2.63 5.83 2.83
+box values 5.49 0.53 5.78 0.73
 paint metal2
-box values 6.87 0.53 7.16 0.73
+box values 5.49 2.63 5.78 2.83
 paint metal2
-box values 6.87 2.63 7.16 2.83
+box values 6.82 0.53 7.11 0.73
 paint metal2
-box values 7.38 0.53 7.67 0.73
+box values 6.82 2.63 7.11 2.83
 paint metal2
-box values 7.38 2.63 7.67 2.83
+box values 7.33 0.53 7.62 0.73
 paint metal2
-box values 1.12 0.53 1.41 0.73
+box values 7.33 2.63 7.62 2.83
 paint metal2
-box values 1.165 2.585 1.365 2.875
+box values 0.115 0.53 0.405 0.73
 paint metal2
-box values 0.16 1.355 0.36 1.645
+box values 0.115 2.63 0.405 2.83
 paint metal2
-box values 6.04 1.355 6.24 1.645
+box values 3.25 0.95 3.54 1.15
 paint metal2
-box values 1.575 0.95 1.865 1.15
+box values 4.34 2.63 4.63 2.83
 paint metal2
-box values 3.305 0.95 3.595 1.15
+box values 1.69 1.355 1.89 1.645
 paint metal2
-box values 2.285 2.18 2.575 2.38
+box values 5.99 1.355 6.19 1.645
 paint metal2
-box values 4.08 1.355 4.28 1.645
+box values 3.305 0.53 3.595 0.73
 paint metal2
-box values 1.58 2.135 1.78 2.425
+box values 4.39 2.18 4.68 2.38
 paint metal2
-box values 4.535 1.355 4.735 1.645
+box values 7.375 2.135 7.575 2.425
 paint metal2
-box values 2.495 1.58 2.785 1.78
+box values 6.865 0.905 7.065 1.195
 paint metal2
-box values 1.775 0.53 2.065 0.73
-paint metal2
-box values 3.67 0.53 3.96 0.73
-paint metal2
-box values 7.425 2.135 7.625 2.425
-paint metal2
-box values 6.915 0.905 7.115 1.195
+box values 0.62 1.535 0.82 1.825
 paint metal2
 # ndc
 box values 0.18 0.55 0.34 0.71
 paint ndc
 box values 0.69 0.55 0.85 0.71
 paint ndc
-box values 1.33 0.55 1.49 0.71
+box values 1.2 0.55 1.36 0.71
 paint ndc
-box values 1.84 0.55 2.0 0.71
+box values 1.71 0.55 1.87 0.71
 paint ndc
-box values 2.35 0.55 2.51 0.71
+box values 2.22 0.55 2.38 0.71
 paint ndc
 box values 2.86 0.55 3.02 0.71
 paint ndc
 box values 3.37 0.55 3.53 0.71
 paint ndc
-box values 4.455 0.55 4.615 0.71
+box values 4.405 0.55 4.565 0.71
 paint ndc
-box values 4.965 0.55 5.125 0.71
+box values 4.915 0.55 5.075 0.71
 paint ndc
-box values 5.605 0.55 5.765 0.71
+box values 5.555 0.55 5.715 0.71
 paint ndc
-box values 6.115 0.55 6.275 0.71
+box values 6.065 0.55 6.225 0.71
 paint ndc
-box values 6.935 0.55 7.095 0.71
+box values 6.885 0.55 7.045 0.71
 paint ndc
-box values 7.445 0.55 7.605 0.71
+box values 7.395 0.55 7.555 0.71
 paint ndc
-box values 8.265 0.55 8.425 0.71
+box values 8.215 0.55 8.375 0.71
 paint ndc
-box values 8.775 0.55 8.935 0.71
+box values 8.725 0.55 8.885 0.71
 paint ndc
 # pdc
 box values 0.18 2.65 0.34 2.81
 paint pdc
 box values 0.69 2.65 0.85 2.81
 paint pdc
-box values 1.33 2.65 1.49 2.81
+box values 1.2 2.65 1.36 2.81
 paint pdc
-box values 1.84 2.65 2.0 2.81
+box values 1.71 2.65 1.87 2.81
 paint pdc
-box values 2.35 2.65 2.51 2.81
+box values 2.22 2.65 2.38 2.81
 paint pdc
 box values 2.86 2.65 3.02 2.81
 paint pdc
 box values 3.37 2.65 3.53 2.81
 paint pdc
-box values 4.455 2.65 4.615 2.81
+box values 4.405 2.65 4.565 2.81
 paint pdc
-box values 4.965 2.65 5.125 2.81
+box values 4.915 2.65 5.075 2.81
 paint pdc
-box values 5.605 2.65 5.765 2.81
+box values 5.555 2.65 5.715 2.81
 paint pdc
-box values 6.115 2.65 6.275 2.81
+box values 6.065 2.65 6.225 2.81
 paint pdc
-box values 6.935 2.65 7.095 2.81
+box values 6.885 2.65 7.045 2.81
 paint pdc
-box values 7.445 2.65 7.605 2.81
+box values 7.395 2.65 7.555 2.81
 paint pdc
-box values 8.265 2.65 8.425 2.81
+box values 8.215 2.65 8.375 2.81
 paint pdc
-box values 8.775 2.31 8.935 2.47
+box values 8.725 2.31 8.885 2.47
 paint pdc
-box values 8.775 2.65 8.935 2.81
+box values 8.725 2.65 8.885 2.81
 paint pdc
 # pc
-box values 0.18 1.42 0.34 1.58
+box values 0.55 1.42 0.71 1.58
 paint pc
-box values 1.01 1.42 1.17 1.58
+box values 1.2 1.42 1.36 1.58
 paint pc
-box values 1.6 1.42 1.76 1.58
+box values 1.71 1.42 1.87 1.58
 paint pc
-box values 2.56 1.42 2.72 1.58
+box values 2.54 1.42 2.7 1.58
 paint pc
-box values 4.1 1.42 4.26 1.58
+box values 4.0 1.42 4.16 1.58
 paint pc
-box values 4.58 1.42 4.74 1.58
+box values 4.0 1.42 4.16 1.58
 paint pc
-box values 5.285 1.42 5.445 1.58
+box values 5.235 1.42 5.395 1.58
 paint pc
-box values 5.975 1.42 6.135 1.58
+box values 5.925 1.42 6.085 1.58
 paint pc
-box values 6.455 1.42 6.615 1.58
+box values 6.475 1.42 6.635 1.58
 paint pc
-box values 6.455 1.42 6.615 1.58
+box values 6.475 1.42 6.635 1.58
 paint pc
-box values 7.855 1.42 8.015 1.58
+box values 7.805 1.42 7.965 1.58
 paint pc
-box values 7.855 1.42 8.015 1.58
+box values 7.805 1.42 7.965 1.58
 paint pc
-box values 8.435 1.42 8.595 1.58
+box values 8.385 1.42 8.545 1.58
 paint pc
 # via1
-box values 0.665 0.53 0.865 0.73
+box values 1.18 0.53 1.38 0.73
 paint via1
-box values 0.665 2.63 0.865 2.83
+box values 1.18 2.63 1.38 2.83
 paint via1
-box values 4.945 0.53 5.145 0.73
+box values 2.2 0.53 2.4 0.73
 paint via1
-box values 4.945 2.63 5.145 2.83
+box values 2.2 2.63 2.4 2.83
 paint via1
-box values 5.585 0.53 5.785 0.73
+box values 2.84 0.53 3.04 0.73
 paint via1
-box values 5.585 2.63 5.785 2.83
+box values 2.84 2.63 3.04 2.83
 paint via1
-box values 6.915 0.53 7.115 0.73
+box values 4.895 0.53 5.095 0.73
 paint via1
-box values 6.915 2.63 7.115 2.83
+box values 4.895 2.63 5.095 2.83
 paint via1
-box values 7.425 0.53 7.625 0.73
+box values 5.535 0.53 5.735 0.73
 paint via1
-box values 7.425 2.63 7.625 2.83
+box values 5.535 2.63 5.735 2.83
 paint via1
-box values 1.165 0.53 1.365 0.73
+box values 6.865 0.53 7.065 0.73
 paint via1
-box values 1.165 2.63 1.365 2.83
+box values 6.865 2.63 7.065 2.83
 paint via1
-box values 0.16 1.4 0.36 1.6
+box values 7.375 0.53 7.575 0.73
 paint via1
-box values 6.04 1.4 6.24 1.6
+box values 7.375 2.63 7.575 2.83
 paint via1
-box values 1.62 0.95 1.82 1.15
+box values 0.16 0.53 0.36 0.73
 paint via1
-box values 3.35 0.95 3.55 1.15
+box values 0.16 2.63 0.36 2.83
 paint via1
-box values 2.33 2.18 2.53 2.38
+box values 3.295 0.95 3.495 1.15
 paint via1
-box values 4.08 1.4 4.28 1.6
+box values 4.385 2.63 4.585 2.83
 paint via1
-box values 1.58 2.18 1.78 2.38
+box values 1.69 1.4 1.89 1.6
 paint via1
-box values 4.535 1.4 4.735 1.6
+box values 5.99 1.4 6.19 1.6
 paint via1
-box values 2.54 1.58 2.74 1.78
+box values 3.35 0.53 3.55 0.73
 paint via1
-box values 1.82 0.53 2.02 0.73
+box values 4.435 2.18 4.635 2.38
 paint via1
-box values 3.715 0.53 3.915 0.73
+box values 7.375 2.18 7.575 2.38
 paint via1
-box values 7.425 2.18 7.625 2.38
+box values 6.865 0.95 7.065 1.15
 paint via1
-box values 6.915 0.95 7.115 1.15
+box values 0.62 1.58 0.82 1.78
 paint via1
 # ports
-box values 2.495 1.575 2.785 1.785
+box values 0.575 1.575 0.865 1.785
 label D c metal1
 port make 1
 port use signal
 port class input
-box values 1.535 1.575 1.825 1.785
+box values 3.935 1.155 4.225 1.365
 label CLK c metal1
 port make 2
 port use signal
