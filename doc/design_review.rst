@@ -247,3 +247,48 @@ The architecture's review of the sizing loop's plan raised these four cases. Row
      - serious
      - A contact's cuts fill its finger from the rail side, and the generator leaves out those that would bring its Metal1 within M1.b of another net's Metal1; a contact that can't keep one cut clear is a plan error. The vector list holds every width either side of 0.64, 0.98, 0.71 and 1.07 um (and 1.28 um for two-finger widths), with the widths beside it equal and unequal. The generator measures each input pin's free Metal2 track on every vector and refuses less than 1.14 um.
      - ``make plans`` through ``signoff run --only drc,lvs`` (``doc/flops.rst``), all-least and all-greatest of every flop in CI (``tests/test_plans.py``), and ``tests/test_growth.py`` for the cuts and the track room either side of 1.14 um.
+
+Parameter spaces and plans (issue 12)
+-------------------------------------
+
+These cases were found while the plans of the three flops were made to draw every vector of their spaces and the vector lists were run through ``signoff run --only drc,lvs`` (``make plans``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The D pins of acff_1 and acssff_1 had 1.03 um of their Metal2 track free of other nets' Metal2. Issue 5 had given D its own 0.74 um landing, which lets the router in, but the track rule of the architecture (1.14 um) measures other nets' Metal2 and refused both committed vectors.
+     - moderate
+     - Both AC flops now put the input buffer at the left edge, with D's track free over the whole cell height (3.36 um) on every vector of the lists.
+     - The generator's track check on every vector (``make plans``); ``tests/test_growth.py`` either side of 1.14 um.
+   * - 2
+     - CLK of acff_1 ran a Metal1 and Metal2 route across the cell from its pin to the two pass gates of the master and the transfer gates, beside ``d1``: 1.21 fF of CLK's 2.86 fF of wiring capacitance was to ``d1`` in the start's extraction.
+     - moderate
+     - The clock gates of the two master halves face each other across a break that holds the CLK pin and one gate contact that both gates share, so CLK has no wiring of its own: 0.155 fF to ``d1`` and 0.83 fF of wiring in all (``signoff extract`` of the start vector in ``build/plans/acff_1/start``). acssff_1 takes the same floorplan.
+     - ``make libviews`` and the flops bench (``doc/flops.rst``) on the new layouts.
+   * - 3
+     - A contact whose full stack of cuts would reach another net's wiring gets fewer cuts, so wide devices under the wiring rows keep one or two cuts where their finger holds two or three. ``signoff`` extracts capacitance only, so neither the characterisation nor the loop sees the extra contact resistance.
+     - minor
+     - None. A cut of SG13G2 is some tens of ohms against kilo-ohms of channel for these widths; the cut count of each contact is in the GDS.
+     - None; listed here.
+   * - 4
+     - The column model falls one or two sites under the placed width on most vectors of the AC flops (acff_1's start 18 against 19) and one under tgff_1's where two fingers move the CLK pin to the next track.
+     - minor
+     - None: the model only prunes, and the loop's area is the placed width.
+     - ``tests/test_growth.py``, the model at most the placed sites on every vector; the widths table of ``doc/flops.rst``.
+   * - 5
+     - A split gate's contact standing exactly Gat.b from its gate was refused when the float sum of its edges came out 1e-16 over, which tgff_1 hit at x 3.57 um once its input took two fingers.
+     - moderate
+     - The comparison keeps a 1e-9 um tolerance on both sides.
+     - ``tests/test_generator.py``, exactly Gat.b draws and 5 nm inside fails.
+   * - 6
+     - The D-to-Q study reached its best vectors with NMOS keepers of 0.15 um, which no contact fits (0.30 um), so a space from 0.15 um would have failed at every keeper under 0.30 um.
+     - moderate
+     - A finger under 0.30 um takes a pad of Activ 0.30 um wide for each contact beside it, Gat.d from its gate, and the cut stands 0.14 um from the gate. ``wn_slave`` of both AC flops starts at 0.15 um.
+     - ``tests/test_growth.py`` (the pad, Gat.d and the spacing either side of 0.30 um); ``wn_slave_least`` and ``all_least`` of both AC flops in ``make plans``, and all_least in CI.

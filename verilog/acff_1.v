@@ -19,9 +19,9 @@ module acff_1 (D, CLK, Q);
 
     specify
         // delays at CLK slew 0.25 ns, Q load 0.005 pF; setup and hold at D slew 0.1 ns, CLK slew 0.1 ns
-        (posedge CLK => (Q : D)) = (0.375527, 0.458918);
-        $setuphold (posedge CLK, posedge D, 0.513184, 0.0222168, notifier, , , delayed_CLK, delayed_D);
-        $setuphold (posedge CLK, negedge D, 0.469849, 0.000244141, notifier, , , delayed_CLK, delayed_D);
+        (posedge CLK => (Q : D)) = (0.352389, 0.443565);
+        $setuphold (posedge CLK, posedge D, 0.505249, 0.0419922, notifier, , , delayed_CLK, delayed_D);
+        $setuphold (posedge CLK, negedge D, 0.480225, -0.0437012, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine

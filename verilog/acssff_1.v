@@ -19,9 +19,9 @@ module acssff_1 (D, CLK, Q);
 
     specify
         // delays at CLK slew 0.25 ns, Q load 0.005 pF; setup and hold at D slew 0.1 ns, CLK slew 0.1 ns
-        (posedge CLK => (Q : D)) = (0.338297, 0.444779);
-        $setuphold (posedge CLK, posedge D, 0.483276, 0.0200195, notifier, , , delayed_CLK, delayed_D);
-        $setuphold (posedge CLK, negedge D, 0.455811, -0.0371094, notifier, , , delayed_CLK, delayed_D);
+        (posedge CLK => (Q : D)) = (0.322498, 0.432438);
+        $setuphold (posedge CLK, posedge D, 0.491211, 0.0405273, notifier, , , delayed_CLK, delayed_D);
+        $setuphold (posedge CLK, negedge D, 0.474731, -0.064209, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine
