@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import importlib.util
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,13 +28,10 @@ class Cell:
         return self.root / "cells" / self.name
 
     def sizes(self, path: Path | None = None) -> dict:
-        path = path or self.folder / "sizes.toml"
-        if not path.is_file():
-            raise BuildError(f"{self.name}: no size vector at {path}")
         try:
-            return tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as exc:
-            raise BuildError(f"{path}: {exc}") from exc
+            return space.read_vector(path or self.folder / "sizes.toml")
+        except space.SpaceError as exc:
+            raise BuildError(f"{self.name}: {exc}") from exc
 
     def plan(self, sizes: dict) -> Plan:
         source = self.folder / "layout.py"

@@ -86,14 +86,18 @@ def listed_misses(pending: Path, cell: str) -> set[str]:
     return found
 
 
+def read_json(path: Path, missing: str) -> dict:
+    if not path.is_file():
+        raise PlansError(missing)
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise PlansError(f"{path}: {exc}") from exc
+
+
 def judge(report: Path) -> dict:
     """drc and lvs of report.json: pass, or the failing items with their messages."""
-    if not report.is_file():
-        raise PlansError(f"signoff wrote no {report}")
-    try:
-        data = json.loads(report.read_text())
-    except json.JSONDecodeError as exc:
-        raise PlansError(f"{report}: {exc}") from exc
+    data = read_json(report, f"signoff wrote no {report}")
     checks = data.get("checks")
     if not isinstance(checks, dict):
         raise PlansError(f"{report} has no checks")
@@ -252,12 +256,9 @@ TWO_FINGER_BUFFER = {"wn_in": 0.93, "wp_in": 1.11}
 
 def read_report(root: Path, cell: str) -> dict:
     path = root / f"{cell}.json"
-    if not path.is_file():
-        raise PlansError(f"no report at {path}; run python -m hatch_sizer.plans {cell} first")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
-        raise PlansError(f"{path}: {exc}") from exc
+    data = read_json(path, f"no report at {path}; run python -m hatch_sizer.plans {cell} first")
+    if not isinstance(data, dict):
+        raise PlansError(f"{path} is not a report")
     for key in ("cell", "command", "commit", "vectors"):
         if key not in data:
             raise PlansError(f"{path} has no {key}")
