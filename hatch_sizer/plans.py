@@ -202,6 +202,7 @@ def commit() -> str:
 def run(cells: list[str], only: list[str] | None, jobs: int, root: Path, pending: Path,
         command: str = "hatch_sizer.plans.run") -> int:
     root.mkdir(parents=True, exist_ok=True)
+    sources = commit()  # at the start: the run draws with the sources of this moment
     tap = prepare_tap(root)
     work = []
     for cell in cells:
@@ -231,7 +232,7 @@ def run(cells: list[str], only: list[str] | None, jobs: int, root: Path, pending
         misses = listed_misses(pending, cell)
         failed = [r["vector"] for r in results[cell] if r["verdict"] != "pass"]
         over = [r["vector"] for r in results[cell] if r.get("estimate_sites", 0) > r.get("sites", 10 ** 6)]
-        report = {"cell": cell, "command": command, "commit": commit(), "vectors": results[cell],
+        report = {"cell": cell, "command": command, "commit": sources, "vectors": results[cell],
                   "failed": failed, "listed": sorted(misses & set(failed)), "estimate_over_placed": over}
         (root / f"{cell}.json").write_text(json.dumps(report, indent=1) + "\n")
         unlisted = [v for v in failed if v not in misses]
