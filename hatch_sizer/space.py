@@ -28,8 +28,6 @@ import jinja2.meta
 
 from hatch_sizer import template as T
 
-MAX_FINGER = {"n": T.NMOS_MAX_FINGER, "p": T.PMOS_MAX_FINGER}
-GRID = T.GRID
 # widths at which a contact takes its second and third cut (hatch_sizer.layout.draw.cuts_across)
 CUT_STEPS = (0.64, 0.98)
 EPS = 1e-9
@@ -41,11 +39,6 @@ class SpaceError(ValueError):
 
 def on_grid(value: float, grid: float = 0.005) -> bool:
     return abs(value / grid - round(value / grid)) < 1e-6
-
-
-def fingers_for(width: float, row: str) -> int:
-    """Fingers a width takes in its row: one up to the band's largest finger, then one more for each."""
-    return max(1, math.ceil(width / MAX_FINGER[row] - 1e-9))
 
 
 @dataclass(frozen=True)
@@ -193,7 +186,7 @@ class Space:
         """Both sides of every step of the plan that the width's range reaches."""
         edges = [round(count * cut, 4) for count in range(1, entry.fingers + 1) for cut in CUT_STEPS]
         for count in range(1, entry.fingers):
-            edges.append(round(count * MAX_FINGER[entry.row] + 0.01, 4))
+            edges.append(round(count * T.MAX_FINGER[entry.row] + 0.01, 4))
         found = []
         for edge in edges:
             for value in (round(edge - 0.01, 4), edge):
@@ -262,9 +255,9 @@ def parse(text: str, cell: str, names: set[str], where: str = "space.toml") -> S
         entry = Width(name, least, greatest, step, fingers, neighbours)
         if least < T.RULES.act_width - EPS:
             raise SpaceError(f"{at}: least {least} is under Act.a ({T.RULES.act_width} um)")
-        if greatest > fingers * MAX_FINGER[entry.row] + EPS:
+        if greatest > fingers * T.MAX_FINGER[entry.row] + EPS:
             raise SpaceError(f"{at}: greatest {greatest} needs more than {fingers} finger(s) of "
-                             f"{MAX_FINGER[entry.row]} um")
+                             f"{T.MAX_FINGER[entry.row]} um")
         entries[name] = entry
     for name, table in data.get("length", {}).items():
         at = f"{where}: length.{name}"

@@ -33,6 +33,7 @@ PMOS_BAND = (1.81, 2.88)
 GATE_CHANNEL = (1.19, 1.81)
 NMOS_MAX_FINGER = 0.71
 PMOS_MAX_FINGER = 1.07
+MAX_FINGER = {"n": NMOS_MAX_FINGER, "p": PMOS_MAX_FINGER}
 
 # half of Act.b, Gat.b, M1.b and Mn.b, so that any two cells abut
 ACTIV_MARGIN = 0.11
@@ -104,6 +105,14 @@ RULES = Rules()
 def snap(value: float) -> float:
     """Round a coordinate to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 4)
+
+
+def closer_than(a: tuple, b: tuple, space: float) -> bool:
+    """Two rectangles (x0, y0, x1, y1) less than space apart, measured along x or y where they face each
+    other, or corner to corner."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5 < space - 1e-9
 
 
 def m1_track(index: int) -> float:

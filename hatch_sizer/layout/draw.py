@@ -11,7 +11,6 @@ from hatch_sizer.layout.plan import Box, Break, Contact, Gate, Label, Plan, Plan
 PIN_PAD = (0.29, 0.21)
 CHANNEL_CENTRE = snap((T.GATE_CHANNEL[0] + T.GATE_CHANNEL[1]) / 2)
 BAND = {"n": T.NMOS_BAND, "p": T.PMOS_BAND}
-MAX_FINGER = {"n": T.NMOS_MAX_FINGER, "p": T.PMOS_MAX_FINGER}
 DIFF = {"n": "ndiff", "p": "pdiff"}
 FET = {"n": "nfet", "p": "pfet"}
 CUT = {"n": "ndc", "p": "pdc"}
@@ -131,8 +130,8 @@ def runs(plan: Plan, row: str) -> list[Run]:
             raise PlanError(f"{plan.name}: a {row}-row diffusion has no gate")
         for gate in gates:
             width = run.width_of(gate)
-            if width > MAX_FINGER[row] + 1e-9:
-                raise PlanError(f"{plan.name}: {row}-row finger of {width} um is wider than the band ({MAX_FINGER[row]} um)")
+            if width > T.MAX_FINGER[row] + 1e-9:
+                raise PlanError(f"{plan.name}: {row}-row finger of {width} um is wider than the band ({T.MAX_FINGER[row]} um)")
             if width < R.act_width - 1e-9:
                 raise PlanError(f"{plan.name}: {row}-row finger of {width} um is under Act.a ({R.act_width} um)")
         for left, right in zip(group, group[1:]):
@@ -236,13 +235,6 @@ def pin_pad(plan: Plan, pin, width: float) -> Box:
     return box("metal1", x - PIN_PAD[0] / 2, y - PIN_PAD[1] / 2, x + PIN_PAD[0] / 2, y + PIN_PAD[1] / 2)
 
 
-def closer_than(a: Box, b: Box, space: float) -> bool:
-    """Two boxes less than space apart, along x or y where they face each other, or corner to corner."""
-    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0.0)
-    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0.0)
-    return (dx * dx + dy * dy) ** 0.5 < space - 1e-9
-
-
 def contact_boxes(column: Contact, row: str, y0: float, y1: float,
                   metal1: list[tuple[str, Box]] = (), name: str = "") -> list[Box]:
     """Cuts and Metal1 of a contacted diffusion. The cuts fill the finger from the rail side; where the
@@ -264,7 +256,7 @@ def contact_boxes(column: Contact, row: str, y0: float, y1: float,
             else:
                 pad.append(box("metal1", x0, high, x1, T.VDD_RAIL[0] + 0.01))
         blocked = [(other, shape) for other, shape in metal1 if other != net
-                   and any(closer_than(p, shape, R.m1_space) for p in pad)]
+                   and any(T.closer_than(p.rect, shape.rect, R.m1_space) for p in pad)]
         if not blocked:
             return [box(CUT[row], x0, c, x1, c + R.cnt_size) for c in kept] + pad
     other, shape = blocked[0]

@@ -237,7 +237,7 @@ def access_points(text: str, width: float, pin: str) -> list[Access]:
             if not any(x0 <= x <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in own1):
                 continue
             pad = (x - VIA2_PAD[0] / 2, y - VIA2_PAD[1] / 2, x + VIA2_PAD[0] / 2, y + VIA2_PAD[1] / 2)
-            via2 = not any(closer_than(r, pad, space) for r in others)
+            via2 = not any(T.closer_than(r, pad, space) for r in others)
             if any(x0 <= x - half and x + half <= x1 and y0 <= y <= y1 for x0, y0, x1, y1 in own2) \
                     and joined_area(own2, x, y) >= T.RULES.m2_area - 1e-9:
                 points.append(Access(x, y, float("inf"), via2))
@@ -254,14 +254,6 @@ def access_points(text: str, width: float, pin: str) -> list[Access]:
                     low, high = y, y
             points.append(Access(x, y, round(max(0.0, high - low), 4), via2))
     return points
-
-
-def closer_than(a: Rect, b: Rect, space: float) -> bool:
-    """Two rectangles less than space apart, measured along x or y where they face each other, or
-    corner to corner."""
-    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
-    return (dx * dx + dy * dy) ** 0.5 < space - 1e-9
 
 
 def joined_area(rects: list[Rect], x: float, y: float) -> float:

@@ -26,15 +26,12 @@ class PlanError(ValueError):
     """A plan that the generator can't place on the row."""
 
 
-MAX_FINGER = {"n": T.NMOS_MAX_FINGER, "p": T.PMOS_MAX_FINGER}
-
-
 def finger_count(width: float | None, row: str) -> int:
     """Fingers of a width in its row: one up to the band's largest finger (0.71 um NMOS, 1.07 um PMOS),
     then one more past each multiple of it."""
     if not width:
         return 0
-    return max(1, math.ceil(width / MAX_FINGER[row] - 1e-9))
+    return max(1, math.ceil(width / T.MAX_FINGER[row] - 1e-9))
 
 
 def split_width(width: float | None, count: int) -> list[float | None]:
@@ -77,6 +74,10 @@ class Box:
     @property
     def height(self) -> float:
         return round(self.y1 - self.y0, 4)
+
+    @property
+    def rect(self) -> tuple[float, float, float, float]:
+        return (self.x0, self.y0, self.x1, self.y1)
 
 
 @dataclass(frozen=True)
