@@ -25,6 +25,8 @@ from pathlib import Path
 
 from hatch_sizer import build, space, template as T
 from hatch_sizer.layout import columns, draw
+from hatch_sizer.layout.lef import LefError
+from hatch_sizer.layout.magic import MagicError
 from hatch_sizer.layout.plan import PlanError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -139,6 +141,9 @@ def run_vector(cell: str, label: str, vector: dict, root: Path, tap: Path) -> di
         built = build.build_cell(build.Cell(cell), views, vector, f"space.toml vector {label}")
     except (build.BuildError, PlanError, space.SpaceError) as exc:
         result.update(verdict="plan", reason=str(exc))
+        return result
+    except (MagicError, LefError) as exc:
+        result.update(verdict="error", reason=f"{type(exc).__name__}: {exc}")
         return result
     plan = built["plan"]
     result["sites"] = built["sites"]
