@@ -2,7 +2,7 @@
 
 from hatch_sizer.layout.acwiring import (
     N_STRIP, P_STRIP, PAD, BELOW, ABOVE, TOP, VSS_LANE, VDD_LANE, N_STRETCH, P_STRETCH,
-    M2_CLEAR, STRAP_PITCH, D_LANDING, metal2_strap, sizes_by_group,
+    M2_CLEAR, STRAP_PITCH, D_LANDING, metal2_strap, rails, row_nets, sizes_by_group, track_from,
 )
 from hatch_sizer.layout.plan import Plan, fingers
 from hatch_sizer.template import RULES as R, M2_OFFSET, M2_PITCH as TRACK_PITCH, m1_track, m2_track, sites_for, \
@@ -21,22 +21,6 @@ STUB_CLEAR = round(PIN_HALF + R.m1_space + R.m1_width / 2, 4)  # a pin stub besi
 # Metal2 links of a second master finger: above the drop of m, below the drop of mb
 LINK_HIGH = 2.10
 LINK_LOW = 1.065
-
-
-def rails(wn, wp) -> dict:
-    return {"n": "VSS" if wn else None, "p": "VDD" if wp else None}
-
-
-def nodes(net: str, wn, wp) -> dict:
-    return {"n": net if wn else None, "p": net if wp else None}
-
-
-def track_at_or_above(x: float) -> int:
-    """Index of the first Metal2 track at or right of x."""
-    index = int((x - M2_OFFSET) // TRACK_PITCH)
-    while m2_track(index) < x - 1e-9:
-        index += 1
-    return index
 
 
 def join(p: Plan, net: str, contact, link_y: float) -> None:
@@ -75,7 +59,7 @@ def plan(sizes: dict) -> Plan:
         buffer_d = [p.gate("D", wn, wp)]
         node_d1 = p.contact("d1", "d1")
         buffer_d.append(p.gate("D", wn2, wp2))
-        buffer_rail = p.contact(**rails(wn2, wp2))
+        buffer_rail = p.contact(*rails((wn2, wp2)))
         buffer_d1 = [p.gate("d1", wn2, wp2)]
         node_d2 = p.contact("d2", "d2")
         buffer_d1.append(p.gate("d1", wn, wp))
@@ -91,7 +75,7 @@ def plan(sizes: dict) -> Plan:
         p.diffusion_break()
     if second:
         (wn2, wp2), = second
-        node_ma2 = p.contact(**nodes("ma", wn2, wp2))
+        node_ma2 = p.contact(*row_nets("ma", (wn2, wp2)))
         inverter_a2 = p.gate("m", wn2, wp2)
     rail_a = p.contact("VSS", "VDD")
     inverter_a = p.gate("m", wn, wp)
@@ -105,7 +89,7 @@ def plan(sizes: dict) -> Plan:
     # the one contact of both clocked gates, and the rise of sb to its top wire.
     p.place()
     d2_rise = node_mb.centre + M2_CLEAR
-    clock_pin = m2_track(track_at_or_above(d2_rise + VIA_CLEAR))
+    clock_pin = track_from(d2_rise + VIA_CLEAR)[1]
     sb_rise = clock_pin + M2_CLEAR
     end_b_centre = max(clock_pin + STUB_CLEAR, end_a.centre + R.cnt_size + 2 * R.cnt_activ_enc
                        + R.act_space)
@@ -122,7 +106,7 @@ def plan(sizes: dict) -> Plan:
     inverter_b2 = node_mba2 = None
     if second:
         inverter_b2 = p.gate("mb", wn2, wp2)
-        node_mba2 = p.contact(**nodes("mba", wn2, wp2))
+        node_mba2 = p.contact(*row_nets("mba", (wn2, wp2)))
         p.diffusion_break()
         p.contact("VSS", "VDD")
 
@@ -141,7 +125,7 @@ def plan(sizes: dict) -> Plan:
     if second_out:
         (wn2, wp2), = second_out
         output_gates.append(p.gate("sb", wn2, wp2))
-        p.contact(**rails(wn2, wp2))
+        p.contact(*rails((wn2, wp2)))
     right = p.place()
     sites = sites_for(right + ACTIV_MARGIN)
 
@@ -156,7 +140,7 @@ def plan(sizes: dict) -> Plan:
         # keeps the pin's pad inside the cell.
         keeper_end = keeper_sb[1].x + keeper_sb[1].length
         output_contact = snap(keeper_end + GATE_CLEAR)
-        output_track = track_at_or_above(output_contact + R.m1_width / 2 + R.m1_space + PIN_HALF)
+        output_track, _ = track_from(output_contact + R.m1_width / 2 + R.m1_space + PIN_HALF)
         output_row = 3
     else:
         output_contact = node_q.centre - STRAP_PITCH
