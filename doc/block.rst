@@ -129,37 +129,44 @@ At commit d0c883c the flow took 1209 s on 2 cores, 1179 s of them in detailed ro
 - D has a Metal2 landing of its own across the pin, 0.74 by 0.20 um;
 - in acssff_1 the straps of mb and ma stand 5 nm further left, so that a Via2 pad on the CLK track keeps Mn.b.
 
-``hatch_sizer.layout.lef.pins_without_access`` measures, for each crossing of tracks on a pin's Metal1, the free Metal2 on the crossing's track (other nets' Metal2 at Mn.b) and whether a Via2 pad on the crossing keeps Mn.b, and the generator refuses a cell where no crossing has both. These are the figures of the best crossing of each input pin, from ``lef/`` as committed and from the LEFs of d0c883c that ``tests/test_access.py`` keeps:
+``hatch_sizer.layout.lef.pins_without_access`` measures, for each crossing of tracks on a pin's Metal1, the free Metal2 on the crossing's track (other nets' Metal2 at Mn.b) and whether a Via2 pad on the crossing keeps Mn.b, and the generator refuses a cell where no crossing has both. These are the figures of the best crossing of each input pin, from the LEFs of d0c883c that ``tests/test_access.py`` keeps and from ``lef/`` as committed with the floorplans of issue 12, which moved both pins (``doc/flops.rst``):
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 8 14 32 32
+   :widths: 14 8 16 22 16 24
 
    * - Cell
      - Pin
-     - Metal2 track (um)
+     - Track at d0c883c (um)
      - Landing at d0c883c (um)
+     - Track now (um)
      - Landing now (um)
    * - acff_1
      - CLK
      - 2.16
      - 0.565
-     - 1.485
+     - 4.08
+     - 1.03
    * - acff_1
      - D
      - 3.12
      - 0.610
-     - own landing
+     - 0.72
+     - own landing, and the whole track free of other nets
    * - acssff_1
      - CLK
      - 1.68
      - 0.565, no room for a Via2
-     - 1.485
+     - 4.08
+     - 1.48
    * - acssff_1
      - D
      - 2.64
      - 0.610
-     - own landing
+     - 0.72
+     - own landing, and the whole track free of other nets
+
+Since issue 12 the generator also refuses an input pin with less than 1.14 um of its Metal2 track free of other nets' Metal2 (a 0.72 um landing and Mn.b on each side), which the pin's own landing does not replace.
 
 The landing of D adds 0.20 fF to the D pin of acff_1 and acssff_1 (``lib/hatch_tt.lib``).
 
