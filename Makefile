@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hatch.toml
 CELLS ?=
 
-.PHONY: all setup cells plans plansdoc extract char libs libviews kitlibs kitviews kit block views picture unit signoff test clean
+.PHONY: all setup cells loop plans plansdoc extract char libs libviews kitlibs kitviews kit block views picture unit signoff test clean
 
 all: cells signoff
 
@@ -19,6 +19,7 @@ $(VENV)/.installed: pyproject.toml
 setup: $(VENV)/.installed
 
 DRAWN := tap_1 inv_1 tgff_1 acff_1 acssff_1
+FLOPS := tgff_1 acff_1 acssff_1
 KIT_CELLS := sg13g2_inv_1 sg13g2_buf_2 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
 
 # views of every drawn cell under build/
@@ -29,6 +30,12 @@ cells: setup
 # put through signoff run --only drc,lvs; the widths table and picture of doc/flops.rst come from it
 plans: setup
 	$(PYTHON) -m hatch_sizer.plans --jobs $(shell nproc)
+
+# CI's share of the loop: the committed vector of every flop through the loop's evaluator (log in
+# build/loop/, which the rerun bench reads), and the all-least and all-greatest vectors of each plan
+loop: setup
+	$(PYTHON) -m hatch_sizer.loop evaluate $(FLOPS) --workers $(shell nproc)
+	$(PYTHON) -m hatch_sizer.plans $(FLOPS) --only all_least,all_greatest --jobs $(shell nproc)
 
 plansdoc:
 	$(PYTHON) -m hatch_sizer.plans acff_1 acssff_1 tgff_1 --doc doc/flops.rst --picture doc/img/acff_1_least_greatest.png
@@ -80,11 +87,11 @@ unit: libs
 	$(PYTHON) -m pytest -q tests
 
 # OPEN is accepted while every failing item is listed in signoff/pending; FAIL and ERROR stop here
-signoff: libs block
+signoff: libs block loop
 	signoff run $(CONFIG)
 
 # grep exits 1 when no row is left, which is not an error, and 2 when the list is missing
-test: unit signoff kit
+test: signoff unit kit
 	@echo "open items (signoff/pending):"
 	@status=0; grep -vE '^\s*(#|$$)' signoff/pending || status=$$?; \
 	if [ $$status -eq 1 ]; then echo none; else exit $$status; fi

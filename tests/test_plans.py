@@ -1,5 +1,5 @@
-"""The plan vector runner: reading signoff's report, the listed misses, the GDS boundary, and the
-all-least and all-greatest vectors of every flop through `signoff run --only drc,lvs`."""
+"""The plan vector runner: reading signoff's report, the listed misses and the GDS boundary. The
+all-least and all-greatest vectors of every flop go through `signoff run --only drc,lvs` in `make loop`."""
 
 import json
 from pathlib import Path
@@ -86,19 +86,6 @@ def test_unknown_vector_and_cell_are_errors(capsys):
     assert "no vector nosuch" in capsys.readouterr().err
     assert plans.main(["inv_1", "--list"]) == 2
     assert "inv_1 has no space" in capsys.readouterr().err
-
-
-def test_least_and_greatest_vectors_of_every_flop_pass_drc_and_lvs(tmp_path):
-    """CI's share of the vector list: all-least and all-greatest of the three flops, each in its own
-    root, through `signoff run --only drc,lvs`; the Python site count equals the GDS boundary."""
-    status = plans.run(list(plans.FLOPS), ["all_least", "all_greatest"], 2, tmp_path, ROOT / "signoff" / "pending")
-    found = {cell: json.loads((tmp_path / f"{cell}.json").read_text()) for cell in plans.FLOPS}
-    for cell, data in found.items():
-        for result in data["vectors"]:
-            if result["verdict"] == "pass":
-                assert result["sites"] == result["boundary_sites"]
-    assert status == 0, {cell: [(r["vector"], r.get("reason")) for r in d["vectors"] if r["verdict"] != "pass"]
-                         for cell, d in found.items()}
 
 
 def fake_report(cell: str, rows) -> dict:
