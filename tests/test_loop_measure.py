@@ -376,6 +376,23 @@ def test_static_deck_on_plain_capacitors_and_a_resistor(stand_in_setting):
     assert result["leak_nw"] == pytest.approx(SUPPLY ** 2 / 1e9 * 1e9, rel=0.01)
 
 
+def test_energy_with_q_short_of_its_toggles_is_an_error(stand_in_setting, tmp_path):
+    path = tmp_path / "stuck.spice"
+    path.write_text(STAND_IN.replace("EQ Q VSS D VSS 1", "RQ Q VSS 1k"))
+    with pytest.raises(MeasureError, match="at 10% activity Q toggles 0 times, not 10"):
+        measure.energy(measure.Setting("standin", sim.corner("tt"), path, stand_in_setting.folder, "ngspice"))
+
+
+def test_a_supply_that_takes_charge_back_is_an_error(stand_in_setting, tmp_path):
+    path = tmp_path / "back.spice"
+    path.write_text(STAND_IN.replace("RLEAK VDD VSS 1g", "IBACK VSS VDD 1m"))
+    setting = measure.Setting("standin", sim.corner("tt"), path, stand_in_setting.folder, "ngspice")
+    with pytest.raises(MeasureError, match="energy per cycle at 0% activity is .* not positive"):
+        measure.energy(setting)
+    with pytest.raises(MeasureError, match="leak_nw is .* not positive"):
+        measure.static(setting)
+
+
 def test_a_flop_whose_q_never_switches_is_an_error(tmp_path):
     path = tmp_path / "stuck.spice"
     path.write_text(STAND_IN.replace("EQ Q VSS D VSS 1", "RQ Q VSS 1k"))
