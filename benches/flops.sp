@@ -322,21 +322,22 @@ foreach activity 0 10 100
   destroy all
 end
 
-* pin capacitance, charge over swing, each edge over 0.9 ns from the start of its ramp
+* pin capacitance, charge over swing, each edge over 1 ns from 0.1 ns before its ramp. A window
+* that opens on the ramp's first point loses the charge of the first time step, about 7% of it.
 alterparam part=3
 reset
 tran 10p 12n 0 20p
 foreach cell tgff_1 acff_1 acssff_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
   meas tran supply find v(f{$cell}) at=1n > flops_meas.log
-  meas tran rise0 integ i(vck{$cell}) from=1.99n to=2.9n > flops_meas.log
-  meas tran rise1 integ i(vck{$cell}) from=8.99n to=9.9n > flops_meas.log
-  meas tran fall0 integ i(vck{$cell}) from=0.99n to=1.9n > flops_meas.log
-  meas tran fall1 integ i(vck{$cell}) from=7.99n to=8.9n > flops_meas.log
+  meas tran rise0 integ i(vck{$cell}) from=1.89n to=2.9n > flops_meas.log
+  meas tran rise1 integ i(vck{$cell}) from=8.89n to=9.9n > flops_meas.log
+  meas tran fall0 integ i(vck{$cell}) from=0.89n to=1.9n > flops_meas.log
+  meas tran fall1 integ i(vck{$cell}) from=7.89n to=8.9n > flops_meas.log
   let clkpin = (fall0 + fall1 - rise0 - rise1)/4/supply*1e15
-  meas tran rise0 integ i(vd{$cell}) from=2.99n to=3.9n > flops_meas.log
-  meas tran rise1 integ i(vd{$cell}) from=5.99n to=6.9n > flops_meas.log
-  meas tran fall0 integ i(vd{$cell}) from=3.99n to=4.9n > flops_meas.log
-  meas tran fall1 integ i(vd{$cell}) from=10.99n to=11.9n > flops_meas.log
+  meas tran rise0 integ i(vd{$cell}) from=2.89n to=3.9n > flops_meas.log
+  meas tran rise1 integ i(vd{$cell}) from=5.89n to=6.9n > flops_meas.log
+  meas tran fall0 integ i(vd{$cell}) from=3.89n to=4.9n > flops_meas.log
+  meas tran fall1 integ i(vd{$cell}) from=10.89n to=11.9n > flops_meas.log
   let dpin = (fall0 + fall1 - rise0 - rise1)/4/supply*1e15
   echo {$cell}_clk_pin_ff = $&clkpin
   echo {$cell}_d_pin_ff = $&dpin

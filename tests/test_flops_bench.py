@@ -28,8 +28,8 @@ SETUP_TOLERANCE_PS = 20.0
 # clock-to-Q against cell_rise and cell_fall at 0.01 ns and 0.005 pF, leakage against the average
 DELAY_TOLERANCE = 0.05
 LEAKAGE_TOLERANCE = 0.05
-# pin capacitance: the Liberty's is taken over 0.1 ns ramps and longer windows
-PIN_TOLERANCE = 0.15
+# pin capacitance: the Liberty's is taken over 0.1 ns ramps
+PIN_TOLERANCE = 0.05
 
 
 @pytest.fixture(scope="module")
