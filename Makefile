@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hatch.toml
 CELLS ?=
 
-.PHONY: all setup cells loop plans plansdoc extract char libs libviews kitlibs kitviews kit block views picture unit signoff test clean
+.PHONY: all setup cells loop plans plansdoc extract char libs libviews kitlibs kitviews kit block views picture unit signoff checked kitchecked test clean
 
 all: cells signoff
 
@@ -90,8 +90,18 @@ unit: libs
 signoff: libs block loop
 	signoff run $(CONFIG)
 
+# CI, with make -j: once the whole sign-off run is done, the unit tests (one process, and their flops
+# fixture takes that run's flops bench) run beside the kit's characterisation. The kit's runs must not
+# start earlier, because the faults check copies the project while it runs.
+checked: signoff
+	$(PYTHON) -m pytest -q tests
+
+kitchecked: signoff
+	$(PYTHON) -m hatch_sizer.characterise --kit --jobs $(shell nproc)
+	signoff run signoff/kit.toml
+
 # grep exits 1 when no row is left, which is not an error, and 2 when the list is missing
-test: signoff unit kit
+test: checked kitchecked
 	@echo "open items (signoff/pending):"
 	@status=0; grep -vE '^\s*(#|$$)' signoff/pending || status=$$?; \
 	if [ $$status -eq 1 ]; then echo none; else exit $$status; fi

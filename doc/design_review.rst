@@ -216,7 +216,7 @@ These cases were found while the flops bench and ``signoff/kit.toml`` were built
 Review of the sizing loop's plan (rows 12 to 15 of the architecture's review)
 -----------------------------------------------------------------------------
 
-The architecture's review of the sizing loop's plan raised these four cases. Rows 13 and 15 are covered by the parameter spaces and plans (issue 12); rows 12 and 14 wait for the loop.
+The architecture's review of the sizing loop's plan raised these four cases. Rows 13 and 15 are covered by the parameter spaces and plans (issue 12), row 12 by the loop's evaluator and the ``rerun`` bench (issue 13), and row 14 waits for the loop's search and selector.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ The architecture's review of the sizing loop's plan raised these four cases. Row
      - The candidate log resumes by vector, so a planted "scores the schematic" fault finds the clean entry that CI's evaluation left and re-runs nothing, and ``rerun`` passes. Deleting the log instead leaves a hash that matches nothing, which may read as a crash rather than a catch. A plan change would also reuse stale figures.
      - serious
      - Every log line carries a fingerprint of the evaluator, decks, plan, template, generator and models, and a log with another one is moved aside. The fault's build deletes ``build/loop``. The ``rerun`` post script matches by cell and vector, always prints both differences and ``<cell>_netlist_same``, held at 1 by its own row.
-     - Not yet: the loop's evaluator and the ``rerun`` bench (``plan:loop``, ``plan:bench:rerun`` and ``plan:fault:loop_scores_schematic`` in ``signoff/pending``).
+     - The ``[[fault]]`` entry ``tests/faults/loop_scores_schematic.patch`` in ``signoff/hatch.toml``: its build deletes ``build/loop`` and evaluates acff_1 again on the schematic, and ``signoff run`` shows it caught by ``spec:acff_1_rerun_delay`` (``doc/loop.rst``). ``tests/test_loop.py`` moves a log of another fingerprint aside and retries no judged vector.
    * - 13
      - The column model gave 18 sites at acff_1's start where the placed plan needs 19, and 18 again at ``l_ac`` 0.39 um where the plan needs 20, so a candidate of the "same class" could be drawn wider than the start, and the walk over area classes had no upper end.
      - serious
@@ -246,7 +246,7 @@ The architecture's review of the sizing loop's plan raised these four cases. Row
      - In acff_1 a ``wp_write`` of 0.64 um gave its contact a second cut whose Metal1 reached the ``sb`` wire at a fixed height, which shorts d2 to sb for every width from 0.64 to 1.07 um and which the start, least and greatest vectors never draw. The pin's Metal2 track has the same blind spot, and neither drc nor lvs sees it.
      - serious
      - A contact's cuts fill its finger from the rail side, and the generator leaves out those that would bring its Metal1 within M1.b of another net's Metal1; a contact that can't keep one cut clear is a plan error. The vector list holds every width either side of 0.64, 0.98, 0.71 and 1.07 um (and 1.28 um for two-finger widths), with the widths beside it equal and unequal. The generator measures each input pin's free Metal2 track on every vector and refuses less than 1.14 um.
-     - ``make plans`` through ``signoff run --only drc,lvs`` (``doc/flops.rst``), all-least and all-greatest of every flop in CI (``tests/test_plans.py``), and ``tests/test_growth.py`` for the cuts and the track room either side of 1.14 um.
+     - ``make plans`` through ``signoff run --only drc,lvs`` (``doc/flops.rst``), all-least and all-greatest of every flop in CI (``make loop``), and ``tests/test_growth.py`` for the cuts and the track room either side of 1.14 um.
 
 Parameter spaces and plans (issue 12)
 -------------------------------------
@@ -292,3 +292,49 @@ These cases were found while the plans of the three flops were made to draw ever
      - moderate
      - A finger under 0.30 um takes a pad of Activ 0.30 um wide for each contact beside it, Gat.d from its gate, and the cut stands 0.14 um from the gate. ``wn_slave`` of both AC flops starts at 0.15 um.
      - ``tests/test_growth.py`` (the pad, Gat.d and the spacing either side of 0.30 um); ``wn_slave_least`` and ``all_least`` of both AC flops in ``make plans``, and all_least in CI.
+
+Loop evaluation (issue 13)
+--------------------------
+
+These cases were found while the loop's evaluator, its benches and the ``rerun`` bench were written and run on the committed vectors (``doc/loop.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The flops bench opened each pin-capacitance window on the first point of the pin's ramp, and ngspice's ``meas integ`` lost the charge of the first time step: acff_1's CLK pin read 2.13 fF where the loop's charge counter and the Liberty give 2.30 fF. The test against the Liberty allowed 15% and passed it.
+     - moderate
+     - The windows open 0.1 ns before each ramp (acff_1's CLK now 2.28 fF), and the bench is held within 5% of the Liberty's pin capacitance.
+     - ``tests/test_flops_bench.py`` (``test_pin_capacitance_against_liberty``); the loop's figures against the bench's (``doc/loop.rst``).
+   * - 2
+     - ``set rndseed`` in the run's ``.spiceinit`` does not fix the kit's mismatch draws, so two runs of the same "fixed-seed" samples differ, and ngspice replaces a seed of 0 or of 2^31 and above with a warning only.
+     - serious
+     - The mismatch deck sets ``.options seed``; a seed under 1 or from 2^31 is refused, and a run whose log shows a replaced seed is an error.
+     - ``tests/test_loop_validity.py``: the same seed twice gives the same figures, another seed differs.
+   * - 3
+     - A post script started by its path imports ``hatch_sizer`` through the editable install, from the original tree, so in the copy that ``signoff`` plants a fault in it would read the original's log and sources and let the fault pass.
+     - serious
+     - The ``rerun`` post script runs as ``python -m hatch_sizer.loop.rerun`` from the project's root, which puts the copy's own package first.
+     - The ``faults`` check of ``signoff run`` with ``loop_scores_schematic``.
+   * - 4
+     - A vector that could not be judged (``signoff`` missing, a failed ngspice run) would stay in the log as done, and a later run would never evaluate it.
+     - moderate
+     - Such a line is an ``error``, logged and reported with exit 1, and a later run tries the vector again; only pass and fail lines count as judged.
+     - ``tests/test_loop.py`` (the log's judged vectors, a missing tool, a failed ngspice run).
+   * - 5
+     - acssff_1's leakage keeps falling for microseconds after each static state is set, so the flops bench (states in sequence, 5 us each) reads 1.16 nW at ss and the loop (one copy a state) 1.07 nW, 17% apart. No other flop differs by more than 2.3%.
+     - minor
+     - None yet; leakage is no bound of the specification. The node that settles slowly was not found.
+     - The loop's figures against the bench's (``doc/loop.rst``).
+   * - 6
+     - The unit tests ran the whole flops bench at tt again (226 s of 427 s) although ``signoff run`` had just run the same bench on the same netlists.
+     - minor
+     - ``make test`` runs ``signoff run`` first, and the test fixture takes its flops run when it simulated the netlists now extracted and is newer than the bench's sources.
+     - ``make test`` in CI.
+

@@ -1,15 +1,136 @@
 Sizing loop
 ===========
 
-The sizing loop is not written yet. This page holds the rules that its evaluator must apply, so that they are in place before the code is.
+The sizing loop looks for the smallest size vector of a flop that writes and holds at tt and ss and stays within the delay and energy bounds against tgff_1. A candidate is one vector of one flop. The loop draws it, has ``signoff`` check and extract it, simulates the extracted netlist with its own benches and writes one line per candidate to a log. This page covers the evaluation of candidates, which is built. The search over area classes and the selector that commits a winner to ``sizes.toml`` are not written yet (``plan:loop`` in ``signoff/pending``).
 
-A candidate is one size vector of one flop, built into its own layout, extracted by ``signoff extract`` and simulated at tt and ss. It is valid only when all of these hold:
+Evaluating a candidate
+----------------------
+
+.. code-block:: console
+
+   $ .venv/bin/python -m hatch_sizer.loop evaluate acff_1 --vector my.toml --workers 2
+   $ .venv/bin/python -m hatch_sizer.loop evaluate tgff_1 acff_1 acssff_1 --workers 2
+
+Without ``--vector`` the cell's ``sizes.toml`` is evaluated. Each worker has its own project root, ``build/loop/<cell>/w<k>/``, with its own ``signoff/w<k>.toml`` and ``build/``. We need separate roots because ``signoff`` writes ``build/extracted/<cell>.spice`` and empties ``build/signoff/<name>/`` at fixed places under the root it runs in, so two workers in one root would simulate each other's netlists. A candidate goes through these steps in its worker's root:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25
+
+   * - Step
+     - What is done
+     - Verdict when it fails
+   * - 1
+     - The vector is held against ``cells/<cell>/space.toml``.
+     - fail ``space`` (``vector`` for a file that can't be read)
+   * - 2
+     - The CDL and Tcl are rendered, Magic draws the GDS, the pSD band is added and the LEF is written (``hatch_sizer.build.build_cell``). The area is the placed plan's width in sites times 0.48 um times 3.36 um.
+     - fail ``plan``
+   * - 3
+     - ``signoff run signoff/w<k>.toml --only drc,lvs`` on tap_1, inv_1 and the flop.
+     - fail ``drc`` or ``lvs``, reported as a plan bug, because every vector of the space must draw clean
+   * - 4
+     - ``signoff extract`` of the flop (inv_1 is extracted once per root, for the drivers of the energy bench). The two netlists are copied into ``build/loop/<cell>/netlists/<hash>.spice``, which the log line names.
+     - error ``tool``
+   * - 5
+     - The writes and holds below at tt, then ss (``hatch_sizer/loop/validity.py``).
+     - fail ``write1_tt``, ``hold0_ss`` and so on
+   * - 6
+     - The figures below at tt and ss (``hatch_sizer/loop/measure.py``).
+     - error ``ngspice``
+
+The SHA-256 of the flop's subcircuit is taken when the netlist is copied and again as each corner's ngspice runs start, and a netlist that changes in between is an error. The hash covers the lines from ``.subckt <cell>`` to its ``.ends``, so the same subcircuit gives the same hash in the loop's file and in the ``cells.spice`` of a ``signoff`` bench.
+
+A candidate passes, fails on the first rule it breaks, or ends in an error when a step could not be judged (a missing tool, a ``signoff`` report that can't be read, a failed ngspice run). An error is logged like a failure, the command exits 1, and a later run tries the vector again. Nothing that could not be judged counts as a pass or gives a zero.
+
+Validity
+~~~~~~~~
+
+A candidate is valid only when all of these hold at tt and ss:
 
 * drc and lvs are clean.
-* Q takes 1 and 0 after a single rising edge of CLK, with 20 ps D and CLK ramps and 5 fF on Q, at tt and ss.
-* Q holds both values, with D opposite to Q, while CLK falls at the slowest slew that the Liberty characterises for CLK (its max_transition), at tt and ss.
-* The writes and the holds above pass in every one of a fixed-seed, fixed-count set of mismatch samples at tt and ss, before the vector goes to ``sizes.toml``.
+* Q takes 1 and 0 after a single rising edge of CLK, with 20 ps D and CLK ramps and 5 fF on Q. Q must be within 10% of VDD of the written value 1 ns after the edge.
+* Q holds both values, with D opposite to Q, while CLK falls at the slowest slew that the Liberty characterises for CLK. Its ``max_transition`` is 0.6 ns between 20% and 80%, so the falling ramp takes 1.0 ns. Q may move by at most 10% of VDD until the next rising edge.
+* Before a vector goes to ``sizes.toml``, the writes and holds above pass in every one of 30 fixed-seed mismatch samples at tt and ss.
 
-The last two rules come from the second review of the plan (``doc/design_review.rst``). ``signoff/hatch.toml`` already holds the committed vectors to the same writes over 30 mismatch samples and to a 3 ns falling CLK.
+The last check is a step of its own:
+
+.. code-block:: console
+
+   $ .venv/bin/python -m hatch_sizer.loop mismatch acff_1 --vector my.toml
+
+It puts 30 copies of the flop in one transient with the kit's mismatch models (``mos_tt_mismatch``, ``mos_ss_mismatch``), where each device instance draws its own mismatch, and logs a ``mismatch`` line. The seed is set with ``.options seed`` in the deck. ``set rndseed`` in ``.spiceinit`` does not fix the draws, and ngspice quietly replaces a seed of 0 or of 2^31 and above, so those are refused. One corner takes 12 to 16 s.
+
+The falling-CLK hold and the mismatch samples come from the second review of the plan (``doc/design_review.rst``). ``signoff/hatch.toml`` holds the committed vectors to the same writes over 30 mismatch samples and to a 3 ns falling CLK.
+
+Figures
+~~~~~~~
+
+The loop's decks (``hatch_sizer/loop/spice/``) and their analysis are written apart from the flops bench (``benches/flops.sp`` and ``hatch_sizer/flops.py``), so that the ``rerun`` bench below compares two independent measurements. They follow the same definitions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Figure
+     - Definition
+   * - clock-to-Q (``c2q_rise_ps``, ``c2q_fall_ps``)
+     - CLK at 50% to Q at 50%, 20 ps ramps, 5 fF on Q, D settled 2 ns ahead
+   * - setup (``setup_rise_ps``, ``setup_fall_ps``)
+     - latest D change before the rising CLK at which Q still takes the new value with at most 10% more clock-to-Q than the settled one, for D rising and falling
+   * - D-to-Q (``dq_ps``, ``dq_min_ps``)
+     - setup plus the settled clock-to-Q of the same edge, the larger of the two D edges; ``dq_min_ps`` is the least D-to-Q over D arrival
+   * - hold (``hold_rise_ps``, ``hold_fall_ps``, ``hold_ps``)
+     - earliest D change after the rising CLK at which Q keeps the sampled value, with at most 10% more clock-to-Q and no glitch past 10% of VDD
+   * - energy per cycle (``energy_fj``, ``energy0_fj``, ``energy100_fj``)
+     - 100 cycles of 2 ns at 10%, 0% and 100% data activity, 5 fF on Q, CLK and D from inv_1 drivers on their own supply, less the same drivers with nothing attached
+   * - pin capacitance (``clk_pin_ff``, ``d_pin_ff``)
+     - charge into the pin over the swing, averaged over rising and falling edges
+   * - leakage (``leak_nw``)
+     - VDD power averaged over the four static (D, CLK) states
+
+Setup and hold are searched with many copies of the flop in one transient. The first pass holds two settled references and four copies per search (setup at -200, 300, 800 and 1400 ps, hold at -500, -100, 300 and 700 ps), and each further pass puts four copies inside every bracket that is still wider than 2 ps. Charge is counted inside the circuit (a current-controlled source into a 1 F capacitor) rather than integrated from sampled currents, because the sampled integral of acff_1's energy moved by 4% between step limits of 5 and 100 ps and the counters by 0.4%. One corner takes seven ngspice processes: five timing passes, one energy run and one run for the pins and leakage.
+
+The candidate log
+-----------------
+
+``build/loop/<cell>/candidates.jsonl`` gets one JSON line per candidate, appended with one write and an fsync as soon as the candidate is done. A run that is stopped loses only the candidates in progress.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Field
+     - Content
+   * - ``step``, ``label``, ``cell``
+     - ``evaluate`` or ``mismatch``, the vector's file, the flop
+   * - ``vector``
+     - the size vector as checked against the space (``null`` for a file that can't be read)
+   * - ``sites``, ``area_um2``
+     - the placed width
+   * - ``valid``, ``figures``
+     - the validity checks and the figures above, by corner
+   * - ``netlist``, ``netlist_sha256``
+     - the netlist that ngspice simulated and the hash of the flop's subcircuit in it
+   * - ``seed``, ``worker``, ``seconds``
+     - the mismatch seed, the worker root and the time the candidate took
+   * - ``result``, ``rule``, ``reason``
+     - ``pass``, ``fail`` or ``error``, the first failed rule and what was seen
+   * - ``fingerprint``
+     - SHA-256 over the loop's sources and decks, the cell's plan, CDL template and space, the generator, the views of tap_1 and inv_1, the kit's MOS model files and OSDI models, and the CLK slew taken from the Liberty
+
+A run reads the log back first. A vector that the log has judged (pass or fail) is not evaluated again, while an error line is retried. A log written under another fingerprint is moved aside as ``candidates.<fingerprint>.jsonl``, so a changed plan, deck or model never lends its old figures to a new run. A garbled, cut-short or empty line stops the run with its line number, and a lock file keeps a second run off the same cell.
+
+The rerun bench
+---------------
+
+``signoff run`` runs ``benches/flops.sp`` a second time as the ``rerun`` bench, on the netlists it extracts from the committed layouts. Its post script (``python -m hatch_sizer.loop.rerun``) reads the cell's ``sizes.toml``, finds the last passing ``evaluate`` line of that vector with the current fingerprint, and prints for acff_1 and acssff_1 the difference in D-to-Q and in energy at 10% in percent of the flops bench's figure, and ``<cell>_netlist_same``. The specification holds the differences to 5%, and our own rows in ``signoff/hatch.toml`` hold ``netlist_same`` at 1. A cell with no log, no matching entry or an entry of other sources gets no figures, so its rows fail. The post script runs as a module from the project's root, so that a planted copy of the project reads its own log and sources. The package's editable install would otherwise import the original tree.
+
+Because the logs are not committed, ``make loop`` evaluates the committed ``sizes.toml`` of tgff_1, acff_1 and acssff_1 before ``signoff run``, and draws the all-least and all-greatest vectors of each plan through drc and lvs (``doc/flops.rst``).
+
+The planted fault ``tests/faults/loop_scores_schematic.patch`` makes the evaluator simulate the rendered schematic instead of the extracted netlist. Its build deletes ``build/loop`` and evaluates acff_1's committed vector again, and ``spec:acff_1_rerun_delay`` must fail on the figures.
+
+What the search must reach
+--------------------------
 
 The schematic study ``doc/study/dq_reach.rst`` found vectors of acff_1 at 1.35 and of acssff_1 at 1.44 times tgff_1's D-to-Q at tt, both writing at tt and ss, with the circuit unchanged. The loop's spaces must therefore reach what those vectors use: input buffers of two fingers with the PMOS up to about 1.2 um, ``wp_write`` up to 1.0 um, ``wn_transfer`` up to 0.7 um, a two-finger ``wn_out``, ``wn_slave`` down to 0.15 um, and ``l_ac`` and ``l_slave`` free from 0.13 to 0.39 um. Those vectors were not run through the falling-CLK hold or the mismatch samples, and their narrower keepers and AC elements make mismatch the first rule to watch. Their hold reaches 161 ps at ss, which the flops bench's reference (D settled 200 ps after the presetting edge) allows only up to 200 ps. The spaces of the three flops (``cells/<cell>/space.toml``, ``doc/flops.rst``) reach all of these, with every width of the AC flops from 0.30 um (``wn_slave`` from 0.15 um) to one full finger, or to 1.42 um in two fingers for the input buffer, the master inverters and the output, and ``l_ac`` and ``l_slave`` from 0.13, 0.18, 0.26 and 0.39 um; every vector of their lists is drawn clean by the plans.

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python package in `.venv`, builds every drawn cell from its committed sizes under `build/`, extracts and characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the test block, and runs `signoff run signoff/hatch.toml` |
-| `make test` | the same install, build and characterisation, the unit tests and the whole sign-off run, then the kit's reference cells through our characteriser and `signoff run signoff/kit.toml`, and prints the open items of `signoff/pending` (or none); `.ci/run` calls it |
+| `make test` | the same install, build and characterisation, the loop's evaluation of the committed vectors (`make loop`), the whole sign-off run, then the unit tests, the kit's reference cells through our characteriser and `signoff run signoff/kit.toml`, and prints the open items of `signoff/pending` (or none); `.ci/run` calls it |
 
 The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `openroad`, `yosys`, `sta`, `iverilog`, `vvp`, `patch`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2` and `FLOW_HOME` holding OpenROAD-flow-scripts. The Python packages (numpy, jinja2, liberty-parser, klayout, matplotlib and pytest) come from PyPI through `pyproject.toml`.
 
@@ -35,6 +35,8 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `make kit` | the kit's reference cells extracted and characterised into `build/lib/kit_tt.lib` and `build/lib/kit_ss.lib`, then `signoff run signoff/kit.toml`; `make kitviews` copies the two over `lib/` |
 | `make picture` | redraws `doc/img/row_inv_1_tap_1.png` from the built GDS |
 | `make plans` | every vector of each flop's list (`cells/<flop>/space.toml`) drawn in its own root under `build/plans/` and put through `signoff run --only drc,lvs` (about 20 s a vector); `python3 -m hatch_sizer.plans acff_1 --only all_least,all_greatest` picks some, `--list` prints the list |
+| `make loop` | the committed `sizes.toml` of tgff_1, acff_1 and acssff_1 through the loop's evaluator (log in `build/loop/<cell>/candidates.jsonl`, which the rerun bench of `signoff run` reads), and the all-least and all-greatest vectors of each plan through drc and lvs |
+| `.venv/bin/python -m hatch_sizer.loop evaluate acff_1 --vector my.toml --workers 2` | draws, checks, extracts and simulates size vectors at tt and ss, one worker root each, and logs them (about 2 minutes a vector on one core); `mismatch acff_1 --vector my.toml` runs the 30-sample writes and holds |
 | `make plansdoc` | writes the widths table of `doc/flops.rst` and `doc/img/acff_1_least_greatest.png` from the last `make plans` |
 | `.venv/bin/python -m hatch_sizer.write tgff_1 acff_1 acssff_1` | the write check of the flops' schematics at tt and ss, with the width margins |
 | `signoff sim signoff/hatch.toml write` | the write bench on the extracted flops, without judging it |
@@ -48,6 +50,6 @@ The committed generated files (`cells/<cell>/<cell>.tcl`, `cells/<cell>/<cell>.c
 - `doc/flops.rst`: the three flops, their write check, layout figures, the flops bench beside the kit's flops, and transistor counts.
 - `doc/characterisation.rst`: how the Liberty is measured, its main figures, and the kit's cells as a reference.
 - `doc/block.rst`: the test block, its flow and what it found.
-- `doc/loop.rst`: the validity rules of the sizing loop, which is not written yet.
+- `doc/loop.rst`: the sizing loop's evaluation of a candidate, its validity rules, figures and log, and the rerun bench.
 - `doc/study/issue7_cases.rst`: schematic runs on a slow falling clock and on mismatch.
 - `doc/design_review.rst`: the review table of the architecture and of later changes to it.
