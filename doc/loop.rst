@@ -41,6 +41,8 @@ Without ``--vector`` the cell's ``sizes.toml`` is evaluated. Each worker has its
 
 The SHA-256 of the flop's subcircuit is taken when the netlist is copied and again as each corner's ngspice runs start, and a netlist that changes in between is an error. The hash covers the lines from ``.subckt <cell>`` to its ``.ends``, so the same subcircuit gives the same hash in the loop's file and in the ``cells.spice`` of a ``signoff`` bench.
 
+One candidate takes about 130 s on one core: about 25 s for drawing, drc, lvs and extraction, 2 s for the validity runs and about 50 s a corner for the figures (acff_1 on 3774a38, ``taskset -c 7``). ``make loop`` evaluates the three committed vectors with two workers in 4 min 11 s on two cores and then draws the six all-least and all-greatest vectors in 1 min 27 s.
+
 A candidate passes, fails on the first rule it breaks, or ends in an error when a step could not be judged (a missing tool, a ``signoff`` report that can't be read, a failed ngspice run). An error is logged like a failure, the command exits 1, and a later run tries the vector again. Nothing that could not be judged counts as a pass or gives a zero.
 
 Validity

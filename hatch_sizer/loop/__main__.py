@@ -20,7 +20,7 @@ def read_vectors(cell: str, paths: list[Path] | None) -> list[tuple[str, str, di
         raise E.EvaluateError(f"no cell {cell} under {folder.parent}")
     jobs = []
     for path in paths or [folder / "sizes.toml"]:
-        label = path.stem if path.parent == folder else str(path)
+        label = path.stem if path.resolve().parent == folder.resolve() else str(path)
         try:
             jobs.append((cell, label, space.read_vector(path), None))
         except space.SpaceError as exc:
