@@ -11,9 +11,6 @@ from hatch_sizer.loop.measure import Copy, MeasureError, Outcome
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = 1.2
 
-# flops bench on the b171ccd netlists of acff_1 at tt
-BENCH_ACFF_1_TT = {"dq_ps": 780.99, "energy_fj": 8.181}
-
 # A stand-in cell whose pins are plain capacitors, whose supply leaks through a resistor and whose
 # Q follows D, with our own two-device inv_1.
 STAND_IN = """* stand-in cell for the measurement tests
@@ -402,15 +399,14 @@ def test_a_flop_whose_q_never_switches_is_an_error(tmp_path):
 
 # one real run against the flops bench
 
-def test_extracted_acff_1_at_tt_agrees_with_the_flops_bench(tmp_path):
-    parts = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("acff_1", "inv_1")]
-    for part in parts:
-        if not part.is_file():
-            pytest.fail(f"no {part}: run make cells and signoff extract signoff/hatch.toml acff_1 inv_1")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(part.read_text() for part in parts))
-    result = measure.measure("acff_1", "tt", netlist, tmp_path / "run")
+def test_extracted_acff_1_at_tt_agrees_with_the_flops_bench(flops_bench_tt, tmp_path):
+    """The loop's figures on the netlist that the flops bench simulated, against the bench's own."""
+    printed = sim.figures((flops_bench_tt / "run.log").read_text(), [])
+    posted = sim.figures((flops_bench_tt / "post.log").read_text(), [])
+    bench = {**printed, **posted}
+    result = measure.measure("acff_1", "tt", flops_bench_tt / "cells.spice", tmp_path / "run")
     assert list(result) == list(measure.KEYS)
     assert all(math.isfinite(value) for value in result.values())
-    for name, expected in BENCH_ACFF_1_TT.items():
-        assert result[name] == pytest.approx(expected, rel=0.05), name
+    for name in ("dq_ps", "energy_fj", "c2q_rise_ps", "c2q_fall_ps", "setup_rise_ps", "setup_fall_ps",
+                 "clk_pin_ff", "d_pin_ff"):
+        assert result[name] == pytest.approx(bench[f"acff_1_{name}"], rel=0.05), name
