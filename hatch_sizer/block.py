@@ -102,7 +102,10 @@ def run_flow(root: Path, run: Path, cores: int, seed: int = SEED) -> float:
     run.mkdir(parents=True)
     command = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={root / 'block' / 'config.mk'}",
                f"WORK_HOME={run}", f"NUM_CORES={cores}", f"OR_SEED={seed}"]
-    environment = os.environ | {"TMPDIR": "/tmp"}
+    # The flow's Makefile fails on its floorplan step when it runs in parallel, so it must not join the
+    # job server of a make -j that started us.
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment["TMPDIR"] = "/tmp"
     start = time.monotonic()
     with open(run / "flow.log", "w") as log:
         log.write(" ".join(command) + "\n")
