@@ -365,3 +365,12 @@ def test_two_workers_log_each_candidates_own_netlist(tmp_path, monkeypatch):
 def read(path):
     from hatch_sizer import space
     return space.read_vector(path)
+
+
+def test_a_run_without_magic_logs_every_candidate_as_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    results = E.evaluate([("acff_1", "sizes", start("acff_1"), None)], 1, base=tmp_path / "loop")
+    assert (results[0]["result"], results[0]["rule"]) == ("error", "tool")
+    assert "tap_1 and inv_1 can't be built" in results[0]["reason"]
+    assert log.read(tmp_path / "loop" / "acff_1" / log.LOG)[0]["result"] == "error"
+    assert not list((tmp_path / "loop").glob("parts.*"))

@@ -152,7 +152,7 @@ def mismatch(cell: str, label: str, vector: dict | None, reason: str | None, sam
         if key is not None and key in done:
             print(f"loop: {cell} {label}: mismatch judged before, not run again", file=out)
             return done[key]
-        parts = W.prepare_parts(folder.parent / f"parts.{os.getpid()}")
+        parts = W.Parts(folder.parent / f"parts.{os.getpid()}")
         work = W.Worker(cell, 0, parts, folder)
         entry: dict = {"step": "mismatch", "label": label, "vector": vector, "seed": seed, "worker": work.name,
                        "samples": samples}
@@ -179,7 +179,7 @@ def mismatch(cell: str, label: str, vector: dict | None, reason: str | None, sam
         except Finished as stop:
             entry.update(result=stop.result, rule=stop.rule, reason=stop.reason)
         finally:
-            shutil.rmtree(parts, ignore_errors=True)
+            parts.remove()
         entry["seconds"] = round(time.monotonic() - started, 1)
         return opened.append(entry)
 
@@ -228,7 +228,7 @@ def evaluate(jobs: list[tuple[str, str, dict | None, str | None]], workers: int 
         if not pending:
             return results
 
-        parts = W.prepare_parts((Path(base) if base is not None else log.LOOP) / f"parts.{os.getpid()}")
+        parts = W.Parts((Path(base) if base is not None else log.LOOP) / f"parts.{os.getpid()}")
         slots: queue.Queue = queue.Queue()
         for index in range(min(workers, len(pending))):
             slots.put(index)
@@ -248,13 +248,15 @@ def evaluate(jobs: list[tuple[str, str, dict | None, str | None]], workers: int 
             finally:
                 slots.put(index)
 
-        with ThreadPoolExecutor(max_workers=min(workers, total)) as pool:
-            futures = [pool.submit(one, job) for job in pending]
-            for done, future in enumerate(as_completed(futures), start=1):
-                cell, entry = future.result()
-                print(f"[{done}/{total}] {describe(cell, entry)}", file=out, flush=True)
-                results.append(entry)
-        shutil.rmtree(parts, ignore_errors=True)
+        try:
+            with ThreadPoolExecutor(max_workers=min(workers, total)) as pool:
+                futures = [pool.submit(one, job) for job in pending]
+                for done, future in enumerate(as_completed(futures), start=1):
+                    cell, entry = future.result()
+                    print(f"[{done}/{total}] {describe(cell, entry)}", file=out, flush=True)
+                    results.append(entry)
+        finally:
+            parts.remove()
         return results
     finally:
         for opened in logs.values():
