@@ -128,6 +128,32 @@ The rerun bench
 
 ``signoff run`` runs ``benches/flops.sp`` a second time as the ``rerun`` bench, on the netlists it extracts from the committed layouts. Its post script (``python -m hatch_sizer.loop.rerun``) reads the cell's ``sizes.toml``, finds the last passing ``evaluate`` line of that vector with the current fingerprint, and prints for acff_1 and acssff_1 the difference in D-to-Q and in energy at 10% in percent of the flops bench's figure, and ``<cell>_netlist_same``. The specification holds the differences to 5%, and our own rows in ``signoff/hatch.toml`` hold ``netlist_same`` at 1. A cell with no log, no matching entry or an entry of other sources gets no figures, so its rows fail. The post script runs as a module from the project's root, so that a planted copy of the project reads its own log and sources. The package's editable install would otherwise import the original tree.
 
+In the clean-clone ``.ci/run`` of commit 75b9625 on 2 cores the two measurements of the committed vectors agreed as below (the post script's figures, differences in percent of the flops bench's).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - D-to-Q, tt
+     - D-to-Q, ss
+     - Energy at 10%, tt
+     - Energy at 10%, ss
+     - Same netlist
+   * - acff_1
+     - 0.01
+     - 0.03
+     - 1.69
+     - 0.82
+     - yes
+   * - acssff_1
+     - 0.04
+     - 0.13
+     - 1.56
+     - 1.22
+     - yes
+
+The loop's energy is up to 1.7% above the bench's at tt, which we put down to the bench integrating sampled supply currents with steps of up to 100 ps. The other figures were compared once, on the netlists of b171ccd at tt and ss: clock-to-Q and D-to-Q within 0.2%, setup within 1.4% (tgff_1's 40 ps setup of D falling), hold within 2%, and leakage within 2.3% except acssff_1 at ss (17%, in the review table). Pin capacitance, after the bench's windows were mended (``doc/design_review.rst``), is within 2% at tt.
+
 Because the logs are not committed, ``make loop`` evaluates the committed ``sizes.toml`` of tgff_1, acff_1 and acssff_1 before ``signoff run``, and draws the all-least and all-greatest vectors of each plan through drc and lvs (``doc/flops.rst``).
 
 The planted fault ``tests/faults/loop_scores_schematic.patch`` makes the evaluator simulate the rendered schematic instead of the extracted netlist. Its build deletes ``build/loop`` and evaluates acff_1's committed vector again, and ``spec:acff_1_rerun_delay`` must fail on the figures.
