@@ -141,8 +141,10 @@ class Worker:
 
     def extract(self) -> Path:
         """The flop's netlist with parasitics and the driver's, in one file for the benches."""
-        self.signoff(["extract", self.config, self.cell], f"extraction of {self.cell}")
         extracted = self.root / "build" / "extracted"
+        # the last candidate's netlist must not stand in for one that the command did not write
+        (extracted / f"{self.cell}.spice").unlink(missing_ok=True)
+        self.signoff(["extract", self.config, self.cell], f"extraction of {self.cell}")
         parts = [extracted / f"{self.cell}.spice", extracted / f"{DRIVER}.spice"]
         for path in parts:
             if not path.is_file():
