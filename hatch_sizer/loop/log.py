@@ -21,7 +21,10 @@ RESULTS = ("pass", "fail", "error")
 # sources whose change must not reuse old figures, relative to the project's root
 GENERATOR = ("hatch_sizer/build.py", "hatch_sizer/netlist.py", "hatch_sizer/template.py", "hatch_sizer/space.py",
              "hatch_sizer/sim.py", "hatch_sizer/layout/*.py", "hatch_sizer/layout/templates/*")
-LOOP_SOURCES = ("hatch_sizer/loop/*.py", "hatch_sizer/loop/spice/*.sp")
+# the evaluator and its benches; the search, the selector and the reports make no figure
+LOOP_SOURCES = ("hatch_sizer/loop/evaluate.py", "hatch_sizer/loop/worker.py", "hatch_sizer/loop/measure.py",
+                "hatch_sizer/loop/validity.py", "hatch_sizer/loop/deck.py", "hatch_sizer/loop/log.py",
+                "hatch_sizer/loop/spice/*.sp")
 CELL_SOURCES = ("cells/{cell}/layout.py", "cells/{cell}/{cell}.cdl.j2", "cells/{cell}/space.toml")
 # the drivers of the energy bench and the tap beside the flop in drc
 PARTS = ("cells/inv_1/*", "cells/tap_1/*")
