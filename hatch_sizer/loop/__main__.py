@@ -10,6 +10,7 @@ from hatch_sizer import space
 from hatch_sizer.build import Cell
 from hatch_sizer.loop import evaluate as E
 from hatch_sizer.loop import log
+from hatch_sizer.loop import select as S
 
 
 def read_vectors(cell: str, paths: list[Path] | None) -> list[tuple[str, str, dict | None, str | None]]:
@@ -52,6 +53,25 @@ def run_mismatch(args) -> int:
     return 0 if entry["result"] == "pass" else 1
 
 
+def run_select(args) -> int:
+    entries = log.read(args.log or log.LOOP / args.cell / log.LOG)
+    references = log.read(args.reference or log.LOOP / S.REFERENCE / log.LOG)
+    try:
+        vector = space.read_vector(Cell(S.REFERENCE).folder / "sizes.toml")
+        reference = S.reference_entry(references, vector)
+        winner = S.select(entries, reference, S.bounds(args.cell))
+    except (S.SelectError, space.SpaceError) as exc:
+        print(f"loop: select {args.cell}: {exc}", file=sys.stderr)
+        return 1
+    found = S.ratios(winner, reference)
+    print(f"loop: select {args.cell}: {winner['label']}, {winner['sites']} sites, {winner['area_um2']:.2f} um2")
+    for corner in S.CORNERS:
+        print(f"  {corner}: D-to-Q {found[corner]['dq_ratio']:.3f}, energy {found[corner]['energy_ratio']:.3f} "
+              f"times {S.REFERENCE}'s")
+    print("  " + " ".join(f"{name}={value:g}" for name, value in sorted(winner["vector"].items())))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hatch_sizer.loop")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +87,11 @@ def main(argv: list[str] | None = None) -> int:
     checking.add_argument("--samples", type=int, default=E.SAMPLES)
     checking.add_argument("--seed", type=int, default=E.SEED)
     checking.set_defaults(run=run_mismatch)
+    choosing = commands.add_parser("select", help="the least-area candidate of a log that meets the bounds")
+    choosing.add_argument("cell", metavar="CELL")
+    choosing.add_argument("--log", type=Path, help="default build/loop/CELL/candidates.jsonl")
+    choosing.add_argument("--reference", type=Path, help="tgff_1's log; default build/loop/tgff_1/candidates.jsonl")
+    choosing.set_defaults(run=run_select)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
