@@ -72,6 +72,20 @@ def run_select(args) -> int:
     return 0
 
 
+def run_search(args) -> int:
+    from hatch_sizer.loop import search
+
+    try:
+        summary = search.Search(args.cells[0], args.budget, args.workers, args.seed).run()
+    except search.SearchError as exc:
+        print(f"loop: {exc}", file=sys.stderr)
+        return 2
+    winner = summary["winner"]
+    print(f"search: {summary['evaluated']} candidates ({summary['new']} new), {summary['valid']} valid, "
+          + (f"winner {winner['label']}" if winner else "nothing met the aims up to the start's width"))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hatch_sizer.loop")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -92,6 +106,12 @@ def main(argv: list[str] | None = None) -> int:
     choosing.add_argument("--log", type=Path, help="default build/loop/CELL/candidates.jsonl")
     choosing.add_argument("--reference", type=Path, help="tgff_1's log; default build/loop/tgff_1/candidates.jsonl")
     choosing.set_defaults(run=run_select)
+    searching = commands.add_parser("search", help="walk the area classes of a flop up to its start's width")
+    searching.add_argument("cells", nargs=1, metavar="CELL")
+    searching.add_argument("--budget", type=int, required=True, help="candidates of the search, not seconds")
+    searching.add_argument("--workers", type=int, default=1)
+    searching.add_argument("--seed", type=int, default=E.SEED)
+    searching.set_defaults(run=run_search)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
