@@ -76,13 +76,13 @@ def run_search(args) -> int:
     from hatch_sizer.loop import search
 
     try:
-        summary = search.Search(args.cells[0], args.budget, args.workers, args.seed).run()
+        summary = search.Search(args.cells[0], args.budget, args.workers, args.seed, past=args.past).run()
     except search.SearchError as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 2
     winner = summary["winner"]
     print(f"search: {summary['evaluated']} candidates ({summary['new']} new), {summary['valid']} valid, "
-          + (f"winner {winner['label']}" if winner else "nothing met the aims up to the start's width"))
+          + (f"{'met by' if args.past else 'winner'} {winner['label']}" if winner else "nothing met the aims"))
     return 0
 
 
@@ -111,6 +111,8 @@ def main(argv: list[str] | None = None) -> int:
     searching.add_argument("--budget", type=int, required=True, help="candidates of the search, not seconds")
     searching.add_argument("--workers", type=int, default=1)
     searching.add_argument("--seed", type=int, default=E.SEED)
+    searching.add_argument("--past", type=int, default=0,
+                           help="an exploratory walk over this many classes past the start's width; commits nothing")
     searching.set_defaults(run=run_search)
     args = parser.parse_args(argv)
     try:
