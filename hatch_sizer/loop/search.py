@@ -5,7 +5,6 @@ from __future__ import annotations
 import json
 import os
 import random
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from hatch_sizer import space as S
+from hatch_sizer import plans, space as S
 from hatch_sizer.build import BuildError, Cell
 from hatch_sizer.layout.plan import PlanError
 from hatch_sizer.loop import evaluate as E
@@ -172,6 +171,7 @@ class Search:
 
     def run(self) -> dict:
         started = time.monotonic()
+        self.sources = plans.commit()  # at the start: the run searches with the sources of this moment
         reference_vector = S.read_vector(Cell(REFERENCE).folder / "sizes.toml")
         found = E.evaluate([(REFERENCE, "sizes", reference_vector, None)], 1, self.seed, out=self.out)[0]
         if found["result"] != "pass":
@@ -294,17 +294,12 @@ class Search:
         return None
 
     def summary(self, winner: dict | None, seconds: float) -> dict:
-        try:
-            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=log.ROOT, capture_output=True,
-                                    text=True, check=True).stdout.strip()
-        except (OSError, subprocess.CalledProcessError):
-            commit = "unknown"
         valid = sum(1 for entry in self.order if entry["result"] == "pass")
         words = ["python3 -m hatch_sizer.loop search", self.cell, f"--budget {self.budget}",
                  f"--workers {self.workers}", f"--seed {self.seed}"] + ([f"--past {self.past}"] if self.past else [])
         return {"command": " ".join(words),
                 "seed": self.seed, "budget": self.budget, "workers": self.workers, "cores": os.cpu_count(),
-                "commit": commit, "seconds": round(seconds, 1), "evaluated": self.evaluated, "new": self.new,
+                "commit": self.sources, "seconds": round(seconds, 1), "evaluated": self.evaluated, "new": self.new,
                 "valid": valid,
                 "classes": [{"sites": c["sites"], "evaluated": c["evaluated"], "best": c["best"]}
                             for c in self.classes],
