@@ -1,7 +1,7 @@
 Sizing loop
 ===========
 
-The sizing loop looks for the smallest size vector of a flop that writes and holds at tt and ss and stays within the delay and energy bounds against tgff_1. A candidate is one vector of one flop. The loop draws it, has ``signoff`` check and extract it, simulates the extracted netlist with its own benches and writes one line per candidate to a log. This page covers the evaluation of candidates, which is built. The search over area classes and the selector that commits a winner to ``sizes.toml`` are not written yet (``plan:loop`` in ``signoff/pending``).
+The sizing loop looks for the smallest size vector of a flop that writes and holds at tt and ss and stays within the delay and energy bounds against tgff_1. A candidate is one vector of one flop. The loop draws it, has ``signoff`` check and extract it, simulates the extracted netlist with its own benches and writes one line per candidate to a log. The search walks the area classes of a flop from the smallest up to the start's width, and the selector commits the least-area candidate that meets the bounds to ``sizes.toml`` once the specification's own benches agree. The runs of acff_1 and acssff_1 have reports of their own under ``doc/loop/``.
 
 Evaluating a candidate
 ----------------------
@@ -157,6 +157,21 @@ The loop's energy is up to 1.7% above the bench's at tt, which we put down to th
 Because the logs are not committed, ``make loop`` evaluates the committed ``sizes.toml`` of tgff_1, acff_1 and acssff_1 before ``signoff run``, and draws the all-least and all-greatest vectors of each plan through drc and lvs (``doc/flops.rst``).
 
 The planted fault ``tests/faults/loop_scores_schematic.patch`` makes the evaluator simulate the rendered schematic instead of the extracted netlist. Its build deletes ``build/loop`` and evaluates acff_1's committed vector again, and ``spec:acff_1_rerun_delay`` must fail on the figures.
+
+Searching
+---------
+
+.. code-block:: console
+
+   $ .venv/bin/python -m hatch_sizer.loop search acff_1 --budget 200 --workers 6 --seed 1
+
+The area of a vector is the placed plan's width, which Python computes in about 5 ms without Magic, so every vector's class is known before it is simulated. The search walks the classes from the width of the all-least vector up to the start's and never further. The start is evaluated first, and tgff_1's committed vector before it, because tgff_1's figures at tt and ss are the denominators of the ratios.
+
+Inside a class, scipy's ``differential_evolution`` (fixed seed, integer grid indices for every free name, deferred updating) minimises the worse of the two ratios against their aims, ``max(dq_ratio / 1.52, energy_ratio / 0.71)``, each ratio the worse of tt and ss. The aims are the specification's 1.6 and 0.75 less the 5% that the rerun bench allows. The first population is drawn at random (half the draws leaning to narrow widths, where the small classes lie) and keeps only vectors that place in the class. A proposal outside the class costs 100 and is never simulated, an invalid candidate costs 10 and one that fails its mismatch samples 5. Every in-class proposal of a generation is evaluated at once on the workers. The class ends at the first candidate that meets both aims and then passes the 30-sample mismatch writes and holds at tt and ss, or when its share of the budget is spent. The budget is a count of candidates, split evenly over the classes that are left, and a class that ends early leaves its share to the next. A run that is stopped and started again with the same arguments replays the judged vectors from the log and goes on where it stopped. The only discrete choices of the plans are the lengths of ``l_ac`` and ``l_slave`` (four each) and the finger counts, which follow from the widths, so they are grid indices like the widths and need no CP-SAT.
+
+The selector (``python3 -m hatch_sizer.loop select CELL``) takes the least area among the logged candidates that pass, have a passing 30-sample mismatch line, and meet the specification's bounds (1.6 and 0.75) at both corners. Ties go to the lower energy ratio, then to the lower D-to-Q ratio. Before a candidate is committed, a copy of the project with the candidate in its ``sizes.toml`` is built and put through ``signoff sim signoff/hatch.toml flops write fall`` with the rows' own corners and samples, and every binding row of the cell must be met there; otherwise the next candidate is taken. The winner goes to ``cells/<cell>/sizes.toml`` with a generated-by line that names the command, and ``start.toml`` keeps the hand-sized start. ``--past N`` walks N classes past the start's width instead, as an exploratory run that commits nothing.
+
+``python3 -m hatch_sizer.loop.report CELL`` writes ``doc/loop/<cell>.rst`` and its plot from the log and the run's ``search.json``.
 
 What the search must reach
 --------------------------
