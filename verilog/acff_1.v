@@ -18,10 +18,10 @@ module acff_1 (D, CLK, Q);
     buf (Q, IQ);
 
     specify
-        // delays at CLK slew 0.25 ns, Q load 0.005 pF; setup and hold at D slew 0.1 ns, CLK slew 0.1 ns
-        (posedge CLK => (Q : D)) = (0.352389, 0.443565);
-        $setuphold (posedge CLK, posedge D, 0.505249, 0.0419922, notifier, , , delayed_CLK, delayed_D);
-        $setuphold (posedge CLK, negedge D, 0.480225, -0.0437012, notifier, , , delayed_CLK, delayed_D);
+        // delays at CLK slew 0.1 ns, Q load 0.005 pF; setup and hold at D slew 0.1 ns, CLK slew 0.1 ns
+        (posedge CLK => (Q : D)) = (0.274311, 0.274057);
+        $setuphold (posedge CLK, posedge D, 0.31543, 0.0947266, notifier, , , delayed_CLK, delayed_D);
+        $setuphold (posedge CLK, negedge D, 0.296509, 0.0646973, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine

@@ -5,53 +5,57 @@ units microns
 snap internal
 load acff_1 -silent
 # nwell
-box values -0.31 1.5 9.43 3.75
+box values -0.31 1.5 8.95 3.75
 paint nwell
 # ndiff
-box values 0.11 0.48 0.92 0.78
+box values 0.11 0.48 0.92 1.03
 paint ndiff
-box values 0.62 0.48 1.43 0.78
+box values 0.62 0.48 1.43 1.03
 paint ndiff
-box values 1.64 0.48 2.45 1.08
+box values 1.64 0.48 2.42 1.18
 paint ndiff
-box values 2.15 0.48 3.06 1.08
+box values 2.15 0.48 2.93 1.05
 paint ndiff
-box values 2.79 0.48 3.6 0.78
+box values 2.66 0.48 3.47 0.96
 paint ndiff
-box values 4.35 0.48 5.16 0.78
+box values 4.35 0.48 5.16 0.96
 paint ndiff
-box values 4.89 0.48 5.8 1.08
+box values 4.89 0.48 5.67 1.05
 paint ndiff
-box values 5.5 0.48 6.28 1.08
+box values 5.4 0.48 6.18 1.18
 paint ndiff
-box values 6.01 0.48 6.95 0.78
+box values 5.88 0.48 6.75 0.73
 paint ndiff
-box values 7.16 0.48 8.1 0.78
+box values 6.45 0.48 6.75 0.78
 paint ndiff
-box values 7.83 0.48 8.61 0.9
+box values 6.96 0.48 7.83 0.73
+paint ndiff
+box values 7.53 0.48 8.34 0.93
+paint ndiff
+box values 6.96 0.48 7.26 0.78
 paint ndiff
 # pdiff
-box values 0.11 2.43 0.92 2.88
+box values 0.11 1.96 0.92 2.88
 paint pdiff
-box values 0.62 2.43 1.43 2.88
+box values 0.62 1.96 1.43 2.88
 paint pdiff
-box values 1.64 2.28 2.45 2.88
+box values 1.64 2.32 2.45 2.88
 paint pdiff
-box values 2.15 2.28 3.06 2.88
+box values 2.18 2.24 2.96 2.88
 paint pdiff
-box values 2.79 2.38 3.6 2.88
+box values 2.69 1.89 3.47 2.88
 paint pdiff
-box values 4.35 2.38 5.16 2.88
+box values 4.35 1.89 5.13 2.88
 paint pdiff
-box values 4.89 2.28 5.8 2.88
+box values 4.86 2.24 5.64 2.88
 paint pdiff
-box values 5.5 2.28 6.28 2.88
+box values 5.37 2.32 6.18 2.88
 paint pdiff
-box values 6.01 2.58 6.95 2.88
+box values 5.91 2.26 6.75 2.88
 paint pdiff
-box values 7.16 2.58 8.1 2.88
+box values 6.96 2.26 7.8 2.88
 paint pdiff
-box values 7.83 2.24 8.61 2.88
+box values 7.53 2.3 8.34 2.88
 paint pdiff
 # poly
 box values 0.45 0.3 0.58 3.06
@@ -66,15 +70,15 @@ box values 1.98 0.3 2.11 3.06
 paint poly
 box values 1.895 1.35 2.195 1.65
 paint poly
-box values 2.49 0.3 2.75 3.06
+box values 2.49 0.3 2.62 3.06
 paint poly
-box values 2.47 1.35 2.77 1.65
+box values 2.405 1.35 2.705 1.65
 paint poly
-box values 3.13 0.3 3.26 3.06
+box values 3.0 0.3 3.13 3.06
 paint poly
 box values 3.93 1.35 4.23 1.65
 paint poly
-box values 3.13 1.35 4.08 1.65
+box values 3.0 1.35 4.08 1.65
 paint poly
 box values 4.69 0.3 4.82 3.06
 paint poly
@@ -82,76 +86,76 @@ box values 3.93 1.35 4.23 1.65
 paint poly
 box values 4.08 1.35 4.82 1.65
 paint poly
-box values 5.2 0.3 5.46 3.06
+box values 5.2 0.3 5.33 3.06
 paint poly
-box values 5.18 1.35 5.48 1.65
+box values 5.115 1.35 5.415 1.65
 paint poly
-box values 5.84 0.3 5.97 3.06
+box values 5.71 0.3 5.84 3.06
 paint poly
-box values 5.755 1.35 6.055 1.65
+box values 5.625 1.35 5.925 1.65
 paint poly
-box values 6.35 0.3 6.61 3.06
+box values 6.25 0.3 6.38 3.06
 paint poly
-box values 6.33 1.35 6.63 1.65
+box values 6.19 1.35 6.49 1.65
 paint poly
-box values 7.5 0.3 7.76 3.06
+box values 7.33 0.3 7.46 3.06
 paint poly
-box values 7.48 1.35 7.78 1.65
+box values 7.22 1.35 7.52 1.65
 paint poly
-box values 8.14 0.3 8.27 3.06
+box values 7.87 0.3 8.0 3.06
 paint poly
-box values 7.97 1.35 8.27 1.65
+box values 7.7 1.35 8.0 1.65
 paint poly
 # nfet
-box values 0.45 0.48 0.58 0.78
+box values 0.45 0.48 0.58 1.03
 paint nfet
-box values 0.96 0.48 1.09 0.78
+box values 0.96 0.48 1.09 1.03
 paint nfet
-box values 1.98 0.48 2.11 1.08
+box values 1.98 0.48 2.11 1.18
 paint nfet
-box values 2.49 0.48 2.75 1.08
+box values 2.49 0.48 2.62 1.05
 paint nfet
-box values 3.13 0.48 3.26 0.78
+box values 3.0 0.48 3.13 0.96
 paint nfet
-box values 4.69 0.48 4.82 0.78
+box values 4.69 0.48 4.82 0.96
 paint nfet
-box values 5.2 0.48 5.46 1.08
+box values 5.2 0.48 5.33 1.05
 paint nfet
-box values 5.84 0.48 5.97 1.08
+box values 5.71 0.48 5.84 1.18
 paint nfet
-box values 6.35 0.48 6.61 0.78
+box values 6.25 0.48 6.38 0.73
 paint nfet
-box values 7.5 0.48 7.76 0.78
+box values 7.33 0.48 7.46 0.73
 paint nfet
-box values 8.14 0.48 8.27 0.9
+box values 7.87 0.48 8.0 0.93
 paint nfet
 # pfet
-box values 0.45 2.43 0.58 2.88
+box values 0.45 1.96 0.58 2.88
 paint pfet
-box values 0.96 2.43 1.09 2.88
+box values 0.96 1.96 1.09 2.88
 paint pfet
-box values 1.98 2.28 2.11 2.88
+box values 1.98 2.32 2.11 2.88
 paint pfet
-box values 2.49 2.28 2.75 2.88
+box values 2.49 2.24 2.62 2.88
 paint pfet
-box values 3.13 2.38 3.26 2.88
+box values 3.0 1.89 3.13 2.88
 paint pfet
-box values 4.69 2.38 4.82 2.88
+box values 4.69 1.89 4.82 2.88
 paint pfet
-box values 5.2 2.28 5.46 2.88
+box values 5.2 2.24 5.33 2.88
 paint pfet
-box values 5.84 2.28 5.97 2.88
+box values 5.71 2.32 5.84 2.88
 paint pfet
-box values 6.35 2.58 6.61 2.88
+box values 6.25 2.26 6.38 2.88
 paint pfet
-box values 7.5 2.58 7.76 2.88
+box values 7.33 2.26 7.46 2.88
 paint pfet
-box values 8.14 2.24 8.27 2.88
+box values 7.87 2.3 8.0 2.88
 paint pfet
 # metal1
-box values 0.0 -0.15 9.12 0.15
+box values 0.0 -0.15 8.64 0.15
 paint metal1
-box values 0.0 3.21 9.12 3.51
+box values 0.0 3.21 8.64 3.51
 paint metal1
 box values 0.18 0.5 0.34 0.76
 paint metal1
@@ -167,37 +171,37 @@ box values 1.71 0.14 1.87 0.5
 paint metal1
 box values 2.22 0.5 2.38 0.76
 paint metal1
-box values 2.86 0.5 3.02 0.76
+box values 2.73 0.5 2.89 0.76
 paint metal1
-box values 3.37 0.5 3.53 0.76
+box values 3.24 0.5 3.4 0.76
 paint metal1
 box values 4.42 0.5 4.58 0.76
 paint metal1
 box values 4.93 0.5 5.09 0.76
 paint metal1
-box values 5.57 0.5 5.73 0.76
+box values 5.44 0.5 5.6 0.76
 paint metal1
-box values 6.08 0.5 6.24 0.76
+box values 5.95 0.5 6.11 0.76
 paint metal1
-box values 6.08 0.14 6.24 0.5
+box values 5.95 0.14 6.11 0.5
 paint metal1
-box values 6.72 0.5 6.88 0.76
+box values 6.52 0.5 6.68 0.76
 paint metal1
-box values 7.23 0.5 7.39 0.76
+box values 7.03 0.5 7.19 0.76
 paint metal1
-box values 7.87 0.5 8.03 0.76
+box values 7.6 0.5 7.76 0.76
 paint metal1
-box values 7.87 0.14 8.03 0.5
+box values 7.6 0.14 7.76 0.5
 paint metal1
-box values 8.38 0.5 8.54 0.76
+box values 8.11 0.5 8.27 0.76
 paint metal1
-box values 0.18 2.6 0.34 2.86
+box values 0.18 2.26 0.34 2.86
 paint metal1
-box values 0.69 2.6 0.85 2.86
+box values 0.69 2.26 0.85 2.86
 paint metal1
 box values 0.69 2.86 0.85 3.22
 paint metal1
-box values 1.2 2.6 1.36 2.86
+box values 1.2 2.26 1.36 2.86
 paint metal1
 box values 1.71 2.6 1.87 2.86
 paint metal1
@@ -205,29 +209,29 @@ box values 1.71 2.86 1.87 3.22
 paint metal1
 box values 2.22 2.6 2.38 2.86
 paint metal1
-box values 2.86 2.6 3.02 2.86
+box values 2.73 2.26 2.89 2.86
 paint metal1
-box values 3.37 2.6 3.53 2.86
+box values 3.24 1.92 3.4 2.86
 paint metal1
 box values 4.42 2.6 4.58 2.86
 paint metal1
 box values 4.93 2.6 5.09 2.86
 paint metal1
-box values 5.57 2.6 5.73 2.86
+box values 5.44 2.6 5.6 2.86
 paint metal1
-box values 6.08 2.6 6.24 2.86
+box values 5.95 2.6 6.11 2.86
 paint metal1
-box values 6.08 2.86 6.24 3.22
+box values 5.95 2.86 6.11 3.22
 paint metal1
-box values 6.72 2.6 6.88 2.86
+box values 6.52 2.6 6.68 2.86
 paint metal1
-box values 7.23 2.6 7.39 2.86
+box values 7.03 2.6 7.19 2.86
 paint metal1
-box values 7.87 2.6 8.03 2.86
+box values 7.6 2.6 7.76 2.86
 paint metal1
-box values 7.87 2.86 8.03 3.22
+box values 7.6 2.86 7.76 3.22
 paint metal1
-box values 8.38 2.26 8.54 2.86
+box values 8.11 2.6 8.27 2.86
 paint metal1
 box values 0.52 1.37 0.68 1.63
 paint metal1
@@ -235,45 +239,45 @@ box values 1.045 1.37 1.205 1.63
 paint metal1
 box values 1.965 1.37 2.125 1.63
 paint metal1
-box values 2.54 1.37 2.7 1.63
+box values 2.475 1.37 2.635 1.63
 paint metal1
 box values 4.0 1.37 4.16 1.63
 paint metal1
 box values 4.0 1.37 4.16 1.63
 paint metal1
-box values 5.25 1.37 5.41 1.63
+box values 5.185 1.37 5.345 1.63
 paint metal1
-box values 5.825 1.37 5.985 1.63
+box values 5.695 1.37 5.855 1.63
 paint metal1
-box values 6.4 1.37 6.56 1.63
+box values 6.26 1.37 6.42 1.63
 paint metal1
-box values 7.55 1.37 7.71 1.63
+box values 7.29 1.37 7.45 1.63
 paint metal1
-box values 8.04 1.37 8.2 1.63
+box values 7.77 1.37 7.93 1.63
 paint metal1
 box values 2.22 0.33 2.38 0.71
 paint metal1
 box values 2.22 2.65 2.38 3.03
 paint metal1
-box values 2.86 0.33 3.02 0.71
+box values 2.73 0.33 2.89 0.71
 paint metal1
-box values 2.86 2.65 3.02 3.03
+box values 2.73 2.65 2.89 3.03
 paint metal1
 box values 4.93 0.33 5.09 0.71
 paint metal1
 box values 4.93 2.65 5.09 3.03
 paint metal1
-box values 5.57 0.33 5.73 0.71
+box values 5.44 0.33 5.6 0.71
 paint metal1
-box values 5.57 2.65 5.73 3.03
+box values 5.44 2.65 5.6 3.03
 paint metal1
-box values 6.72 0.33 6.88 0.71
+box values 6.52 0.33 6.68 0.71
 paint metal1
-box values 6.72 2.65 6.88 3.03
+box values 6.52 2.65 6.68 3.03
 paint metal1
-box values 7.23 0.33 7.39 0.71
+box values 7.03 0.33 7.19 0.71
 paint metal1
-box values 7.23 2.65 7.39 3.03
+box values 7.03 2.65 7.19 3.03
 paint metal1
 box values 1.2 0.33 1.36 0.71
 paint metal1
@@ -281,25 +285,25 @@ box values 1.2 2.65 1.36 3.03
 paint metal1
 box values 0.18 0.55 0.34 2.81
 paint metal1
-box values 8.38 0.55 8.54 2.81
+box values 8.11 0.55 8.27 2.81
 paint metal1
 box values 0.52 1.37 0.865 1.63
 paint metal1
 box values 0.575 1.115 0.865 1.63
 paint metal1
-box values 0.18 1.835 5.41 1.995
+box values 0.18 1.835 5.345 1.995
 paint metal1
-box values 5.25 1.42 5.41 1.995
+box values 5.185 1.42 5.345 1.995
 paint metal1
 box values 1.045 1.42 1.205 1.995
 paint metal1
-box values 3.37 1.835 3.53 2.81
+box values 3.24 1.835 3.4 2.81
 paint metal1
 box values 1.2 0.55 1.36 1.13
 paint metal1
-box values 1.2 0.97 3.53 1.13
+box values 1.2 0.97 3.4 1.13
 paint metal1
-box values 2.54 0.97 2.7 1.58
+box values 2.475 0.97 2.635 1.58
 paint metal1
 box values 4.42 2.65 4.58 3.03
 paint metal1
@@ -307,47 +311,47 @@ box values 4.0 1.18 4.16 1.58
 paint metal1
 box values 1.685 1.355 2.125 1.645
 paint metal1
-box values 5.825 1.355 6.21 1.645
+box values 5.695 1.355 6.08 1.645
 paint metal1
-box values 3.37 0.33 3.53 0.71
+box values 3.24 0.33 3.4 0.71
 paint metal1
-box values 4.42 2.2 8.2 2.36
+box values 4.42 2.2 7.93 2.36
 paint metal1
-box values 8.04 1.42 8.2 2.36
+box values 7.77 1.42 7.93 2.36
 paint metal1
-box values 6.4 1.42 6.56 2.36
+box values 6.26 1.42 6.42 2.36
 paint metal1
 box values 4.42 0.55 4.58 1.13
 paint metal1
-box values 4.42 0.97 7.71 1.13
+box values 4.42 0.97 7.45 1.13
 paint metal1
-box values 7.55 0.97 7.71 1.58
+box values 7.29 0.97 7.45 1.58
 paint metal1
-box values 8.355 0.735 8.985 0.945
+box values 8.085 0.735 8.505 0.945
 paint metal1
 box values 2.155 0.525 2.445 0.735
 paint metal1
 box values 2.155 2.625 2.445 2.835
 paint metal1
-box values 2.795 0.525 3.085 0.735
+box values 2.665 0.525 2.955 0.735
 paint metal1
-box values 2.795 2.625 3.085 2.835
+box values 2.665 2.625 2.955 2.835
 paint metal1
 box values 4.865 0.525 5.155 0.735
 paint metal1
 box values 4.865 2.625 5.155 2.835
 paint metal1
-box values 5.505 0.525 5.795 0.735
+box values 5.375 0.525 5.665 0.735
 paint metal1
-box values 5.505 2.625 5.795 2.835
+box values 5.375 2.625 5.665 2.835
 paint metal1
-box values 6.655 0.525 6.945 0.735
+box values 6.455 0.525 6.745 0.735
 paint metal1
-box values 6.655 2.625 6.945 2.835
+box values 6.455 2.625 6.745 2.835
 paint metal1
-box values 7.165 0.525 7.455 0.735
+box values 6.965 0.525 7.255 0.735
 paint metal1
-box values 7.165 2.625 7.455 2.835
+box values 6.965 2.625 7.255 2.835
 paint metal1
 box values 1.135 0.525 1.425 0.735
 paint metal1
@@ -355,48 +359,48 @@ box values 1.135 2.625 1.425 2.835
 paint metal1
 box values 0.615 1.115 0.825 1.405
 paint metal1
-box values 3.305 0.945 3.595 1.155
+box values 3.175 0.945 3.465 1.155
 paint metal1
 box values 4.355 2.625 4.645 2.835
 paint metal1
 box values 1.685 1.355 1.895 1.645
 paint metal1
-box values 6.0 1.355 6.21 1.645
+box values 5.87 1.355 6.08 1.645
 paint metal1
-box values 3.305 0.525 3.595 0.735
+box values 3.175 0.525 3.465 0.735
 paint metal1
 box values 4.355 2.175 4.645 2.385
 paint metal1
-box values 7.165 2.175 7.455 2.385
+box values 6.965 2.175 7.255 2.385
 paint metal1
-box values 6.655 0.945 6.945 1.155
+box values 6.455 0.945 6.745 1.155
 paint metal1
 box values 0.575 1.155 0.865 1.365
 paint metal1
 box values 3.935 1.155 4.225 1.365
 paint metal1
-box values 8.735 0.735 9.025 0.945
+box values 8.255 0.735 8.545 0.945
 paint metal1
 # metal2
 box values 2.2 0.53 2.4 2.83
 paint metal2
-box values 2.84 0.53 3.04 2.83
+box values 2.71 0.53 2.91 2.83
 paint metal2
 box values 4.91 0.53 5.11 2.83
 paint metal2
-box values 5.55 0.53 5.75 2.83
+box values 5.42 0.53 5.62 2.83
 paint metal2
-box values 6.7 0.53 6.9 2.83
+box values 6.5 0.53 6.7 2.83
 paint metal2
-box values 7.21 0.53 7.41 2.83
+box values 7.01 0.53 7.21 2.83
 paint metal2
 box values 1.18 0.53 1.38 2.83
 paint metal2
 box values 0.62 0.89 0.82 1.63
 paint metal2
-box values 3.35 0.95 3.55 2.83
+box values 3.22 0.95 3.42 2.83
 paint metal2
-box values 3.35 2.63 4.6 2.83
+box values 3.22 2.63 4.6 2.83
 paint metal2
 box values 1.69 0.105 1.89 1.6
 paint metal2
@@ -404,13 +408,13 @@ box values 1.69 0.105 5.11 0.305
 paint metal2
 box values 4.91 0.105 5.11 0.73
 paint metal2
-box values 2.84 2.63 3.04 3.255
+box values 2.71 2.63 2.91 3.255
 paint metal2
-box values 2.84 3.055 6.205 3.255
+box values 2.71 3.055 6.075 3.255
 paint metal2
-box values 6.005 1.4 6.205 3.255
+box values 5.875 1.4 6.075 3.255
 paint metal2
-box values 3.35 0.53 4.6 0.73
+box values 3.22 0.53 4.6 0.73
 paint metal2
 box values 4.4 0.53 4.6 2.38
 paint metal2
@@ -418,25 +422,25 @@ box values 2.155 0.53 2.445 0.73
 paint metal2
 box values 2.155 2.63 2.445 2.83
 paint metal2
-box values 2.795 0.53 3.085 0.73
+box values 2.665 0.53 2.955 0.73
 paint metal2
-box values 2.795 2.63 3.085 2.83
+box values 2.665 2.63 2.955 2.83
 paint metal2
 box values 4.865 0.53 5.155 0.73
 paint metal2
 box values 4.865 2.63 5.155 2.83
 paint metal2
-box values 5.505 0.53 5.795 0.73
+box values 5.375 0.53 5.665 0.73
 paint metal2
-box values 5.505 2.63 5.795 2.83
+box values 5.375 2.63 5.665 2.83
 paint metal2
-box values 6.655 0.53 6.945 0.73
+box values 6.455 0.53 6.745 0.73
 paint metal2
-box values 6.655 2.63 6.945 2.83
+box values 6.455 2.63 6.745 2.83
 paint metal2
-box values 7.165 0.53 7.455 0.73
+box values 6.965 0.53 7.255 0.73
 paint metal2
-box values 7.165 2.63 7.455 2.83
+box values 6.965 2.63 7.255 2.83
 paint metal2
 box values 1.135 0.53 1.425 0.73
 paint metal2
@@ -444,21 +448,21 @@ box values 1.135 2.63 1.425 2.83
 paint metal2
 box values 0.62 1.115 0.82 1.405
 paint metal2
-box values 3.305 0.95 3.595 1.15
+box values 3.175 0.95 3.465 1.15
 paint metal2
 box values 4.355 2.63 4.645 2.83
 paint metal2
 box values 1.69 1.355 1.89 1.645
 paint metal2
-box values 6.005 1.355 6.205 1.645
+box values 5.875 1.355 6.075 1.645
 paint metal2
-box values 3.305 0.53 3.595 0.73
+box values 3.175 0.53 3.465 0.73
 paint metal2
 box values 4.355 2.18 4.645 2.38
 paint metal2
-box values 7.21 2.135 7.41 2.425
+box values 7.01 2.135 7.21 2.425
 paint metal2
-box values 6.7 0.905 6.9 1.195
+box values 6.5 0.905 6.7 1.195
 paint metal2
 # ndc
 box values 0.18 0.55 0.34 0.71
@@ -471,30 +475,36 @@ box values 1.71 0.55 1.87 0.71
 paint ndc
 box values 2.22 0.55 2.38 0.71
 paint ndc
-box values 2.86 0.55 3.02 0.71
+box values 2.73 0.55 2.89 0.71
 paint ndc
-box values 3.37 0.55 3.53 0.71
+box values 3.24 0.55 3.4 0.71
 paint ndc
 box values 4.42 0.55 4.58 0.71
 paint ndc
 box values 4.93 0.55 5.09 0.71
 paint ndc
-box values 5.57 0.55 5.73 0.71
+box values 5.44 0.55 5.6 0.71
 paint ndc
-box values 6.08 0.55 6.24 0.71
+box values 5.95 0.55 6.11 0.71
 paint ndc
-box values 6.72 0.55 6.88 0.71
+box values 6.52 0.55 6.68 0.71
 paint ndc
-box values 7.23 0.55 7.39 0.71
+box values 7.03 0.55 7.19 0.71
 paint ndc
-box values 7.87 0.55 8.03 0.71
+box values 7.6 0.55 7.76 0.71
 paint ndc
-box values 8.38 0.55 8.54 0.71
+box values 8.11 0.55 8.27 0.71
 paint ndc
 # pdc
+box values 0.18 2.31 0.34 2.47
+paint pdc
 box values 0.18 2.65 0.34 2.81
 paint pdc
+box values 0.69 2.31 0.85 2.47
+paint pdc
 box values 0.69 2.65 0.85 2.81
+paint pdc
+box values 1.2 2.31 1.36 2.47
 paint pdc
 box values 1.2 2.65 1.36 2.81
 paint pdc
@@ -502,27 +512,31 @@ box values 1.71 2.65 1.87 2.81
 paint pdc
 box values 2.22 2.65 2.38 2.81
 paint pdc
-box values 2.86 2.65 3.02 2.81
+box values 2.73 2.31 2.89 2.47
 paint pdc
-box values 3.37 2.65 3.53 2.81
+box values 2.73 2.65 2.89 2.81
+paint pdc
+box values 3.24 1.97 3.4 2.13
+paint pdc
+box values 3.24 2.31 3.4 2.47
+paint pdc
+box values 3.24 2.65 3.4 2.81
 paint pdc
 box values 4.42 2.65 4.58 2.81
 paint pdc
 box values 4.93 2.65 5.09 2.81
 paint pdc
-box values 5.57 2.65 5.73 2.81
+box values 5.44 2.65 5.6 2.81
 paint pdc
-box values 6.08 2.65 6.24 2.81
+box values 5.95 2.65 6.11 2.81
 paint pdc
-box values 6.72 2.65 6.88 2.81
+box values 6.52 2.65 6.68 2.81
 paint pdc
-box values 7.23 2.65 7.39 2.81
+box values 7.03 2.65 7.19 2.81
 paint pdc
-box values 7.87 2.65 8.03 2.81
+box values 7.6 2.65 7.76 2.81
 paint pdc
-box values 8.38 2.31 8.54 2.47
-paint pdc
-box values 8.38 2.65 8.54 2.81
+box values 8.11 2.65 8.27 2.81
 paint pdc
 # pc
 box values 0.52 1.42 0.68 1.58
@@ -531,46 +545,46 @@ box values 1.045 1.42 1.205 1.58
 paint pc
 box values 1.965 1.42 2.125 1.58
 paint pc
-box values 2.54 1.42 2.7 1.58
+box values 2.475 1.42 2.635 1.58
 paint pc
 box values 4.0 1.42 4.16 1.58
 paint pc
 box values 4.0 1.42 4.16 1.58
 paint pc
-box values 5.25 1.42 5.41 1.58
+box values 5.185 1.42 5.345 1.58
 paint pc
-box values 5.825 1.42 5.985 1.58
+box values 5.695 1.42 5.855 1.58
 paint pc
-box values 6.4 1.42 6.56 1.58
+box values 6.26 1.42 6.42 1.58
 paint pc
-box values 7.55 1.42 7.71 1.58
+box values 7.29 1.42 7.45 1.58
 paint pc
-box values 8.04 1.42 8.2 1.58
+box values 7.77 1.42 7.93 1.58
 paint pc
 # via1
 box values 2.2 0.53 2.4 0.73
 paint via1
 box values 2.2 2.63 2.4 2.83
 paint via1
-box values 2.84 0.53 3.04 0.73
+box values 2.71 0.53 2.91 0.73
 paint via1
-box values 2.84 2.63 3.04 2.83
+box values 2.71 2.63 2.91 2.83
 paint via1
 box values 4.91 0.53 5.11 0.73
 paint via1
 box values 4.91 2.63 5.11 2.83
 paint via1
-box values 5.55 0.53 5.75 0.73
+box values 5.42 0.53 5.62 0.73
 paint via1
-box values 5.55 2.63 5.75 2.83
+box values 5.42 2.63 5.62 2.83
 paint via1
-box values 6.7 0.53 6.9 0.73
+box values 6.5 0.53 6.7 0.73
 paint via1
-box values 6.7 2.63 6.9 2.83
+box values 6.5 2.63 6.7 2.83
 paint via1
-box values 7.21 0.53 7.41 0.73
+box values 7.01 0.53 7.21 0.73
 paint via1
-box values 7.21 2.63 7.41 2.83
+box values 7.01 2.63 7.21 2.83
 paint via1
 box values 1.18 0.53 1.38 0.73
 paint via1
@@ -578,21 +592,21 @@ box values 1.18 2.63 1.38 2.83
 paint via1
 box values 0.62 1.16 0.82 1.36
 paint via1
-box values 3.35 0.95 3.55 1.15
+box values 3.22 0.95 3.42 1.15
 paint via1
 box values 4.4 2.63 4.6 2.83
 paint via1
 box values 1.69 1.4 1.89 1.6
 paint via1
-box values 6.005 1.4 6.205 1.6
+box values 5.875 1.4 6.075 1.6
 paint via1
-box values 3.35 0.53 3.55 0.73
+box values 3.22 0.53 3.42 0.73
 paint via1
 box values 4.4 2.18 4.6 2.38
 paint via1
-box values 7.21 2.18 7.41 2.38
+box values 7.01 2.18 7.21 2.38
 paint via1
-box values 6.7 0.95 6.9 1.15
+box values 6.5 0.95 6.7 1.15
 paint via1
 # ports
 box values 0.575 1.155 0.865 1.365
@@ -605,23 +619,23 @@ label CLK c metal1
 port make 2
 port use signal
 port class input
-box values 8.735 0.735 9.025 0.945
+box values 8.255 0.735 8.545 0.945
 label Q c metal1
 port make 3
 port use signal
 port class output
-box values 0 3.21 9.12 3.51
+box values 0 3.21 8.64 3.51
 label VDD c metal1
 port make 4
 port use power
 port class inout
-box values 0 -0.15 9.12 0.15
+box values 0 -0.15 8.64 0.15
 label VSS c metal1
 port make 5
 port use ground
 port class inout
-box values 0 0 9.12 3.36
-property FIXED_BBOX "0 0 9.12 3.36"
+box values 0 0 8.64 3.36
+property FIXED_BBOX "0 0 8.64 3.36"
 save acff_1
 gds write acff_1.gds
 quit -noprompt
