@@ -298,7 +298,7 @@ class Search:
         words = ["python3 -m hatch_sizer.loop search", self.cell, f"--budget {self.budget}",
                  f"--workers {self.workers}", f"--seed {self.seed}"] + ([f"--past {self.past}"] if self.past else [])
         return {"command": " ".join(words),
-                "seed": self.seed, "budget": self.budget, "workers": self.workers, "cores": os.cpu_count(),
+                "seed": self.seed, "budget": self.budget, "workers": self.workers, "cores": len(os.sched_getaffinity(0)),
                 "commit": self.sources, "seconds": round(seconds, 1), "evaluated": self.evaluated, "new": self.new,
                 "valid": valid,
                 "classes": [{"sites": c["sites"], "evaluated": c["evaluated"], "best": c["best"]}
