@@ -73,7 +73,8 @@ def read_summary(path: Path) -> dict:
         raise ReportError(f"{path}: not JSON ({exc.msg} at line {exc.lineno})") from None
     where = str(path)
     for key, kind in (("command", str), ("commit", str), ("seed", int), ("budget", int), ("workers", int),
-                      ("cores", int), ("evaluated", int), ("valid", int), ("seconds", (int, float)),
+                      ("cores", int), ("evaluated", int), ("new", int), ("valid", int), ("seconds", (int, float)),
+                      ("candidate_seconds", (int, float)),
                       ("exploratory", bool), ("classes", list)):
         need(summary, key, kind, where)
     candidate_fields(summary.get("start"), f"{where}: start")
@@ -165,8 +166,11 @@ def render(cell: str, summary: dict, entries: list[dict], reference: dict, bound
              f"{cell} sizing run", "=" * len(f"{cell} sizing run"), ""]
 
     # outcome
+    earlier = summary["evaluated"] - summary["new"]
     text = (f"The loop was run as ``{summary['command']}`` on commit {summary['commit']}. It evaluated "
-            f"{plural(summary['evaluated'], 'candidate')}, {summary['valid']} of them valid, in "
+            f"{plural(summary['evaluated'], 'candidate')}, {summary['valid']} of them valid"
+            + (f" ({earlier} of them taken from the log of an earlier run of the same command)" if earlier else "")
+            + f". The candidates took {duration(summary['candidate_seconds'])} of worker time in all, and this run "
             f"{duration(summary['seconds'])} with {plural(summary['workers'], 'worker')} on "
             f"{plural(summary['cores'], 'core')}.")
     if summary["exploratory"]:
@@ -192,7 +196,9 @@ def render(cell: str, summary: dict, entries: list[dict], reference: dict, bound
         ["Budget (candidates)", str(summary["budget"])],
         ["Candidates evaluated", str(summary["evaluated"])],
         ["Candidates valid", str(summary["valid"])],
-        ["Time", f"{duration(summary['seconds'])} ({summary['seconds']:.0f} s)"],
+        ["Candidates taken from an earlier run", str(earlier)],
+        ["Worker time of the candidates", f"{duration(summary['candidate_seconds'])}"],
+        ["Time of this run", f"{duration(summary['seconds'])} ({summary['seconds']:.0f} s)"],
         ["Workers and cores", f"{plural(summary['workers'], 'worker')}, {plural(summary['cores'], 'core')}"],
         ["Commit", summary["commit"]],
         ["Exploratory", "yes" if summary["exploratory"] else "no"],

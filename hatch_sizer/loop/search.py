@@ -278,7 +278,11 @@ class Search:
         """The selector's candidates in order, each through the specification's own benches, until one meets
         every row of its cell; that one goes to sizes.toml."""
         entries = log.read(log.LOOP / self.cell / log.LOG)
+        committed = S.read_vector(Cell(self.cell).folder / "sizes.toml")
         for entry in select.ranked(entries, self.reference, select.bounds(self.cell)):
+            if log.vector_key(entry["vector"]) == log.vector_key(committed):
+                print(f"search: {entry['label']} is sizes.toml already", file=self.out)
+                return {"label": entry["label"], "vector": entry["vector"]}
             problems = verify.verify(self.cell, entry["vector"], self.workers, out=self.out)
             if problems:
                 print(f"search: {entry['label']} misses in signoff sim: {'; '.join(problems)}", file=self.out)
@@ -300,6 +304,7 @@ class Search:
         return {"command": " ".join(words),
                 "seed": self.seed, "budget": self.budget, "workers": self.workers, "cores": len(os.sched_getaffinity(0)),
                 "commit": self.sources, "seconds": round(seconds, 1), "evaluated": self.evaluated, "new": self.new,
+                "candidate_seconds": round(sum(entry.get("seconds", 0.0) for entry in self.order), 1),
                 "valid": valid,
                 "classes": [{"sites": c["sites"], "evaluated": c["evaluated"], "best": c["best"]}
                             for c in self.classes],
