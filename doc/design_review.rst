@@ -216,7 +216,7 @@ These cases were found while the flops bench and ``signoff/kit.toml`` were built
 Review of the sizing loop's plan (rows 12 to 15 of the architecture's review)
 -----------------------------------------------------------------------------
 
-The architecture's review of the sizing loop's plan raised these four cases. Rows 13 and 15 are covered by the parameter spaces and plans (issue 12), row 12 by the loop's evaluator and the ``rerun`` bench (issue 13), and row 14 waits for the loop's search and selector.
+The architecture's review of the sizing loop's plan raised these four cases. Rows 13 and 15 are covered by the parameter spaces and plans (issue 12), row 12 by the loop's evaluator and the ``rerun`` bench (issue 13), and row 14 by the loop's search and commit step (issue 14).
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ The architecture's review of the sizing loop's plan raised these four cases. Row
      - The class search stops at the first candidate at 1.58 while ``rerun`` allows 5%, so the flops bench can read 1.63 and fail the binding row after a successful loop. A candidate checked only nominally near the write boundary passes 30 samples by chance, or fails after its class search has stopped.
      - serious
      - The bounds and the 30-sample mismatch writes are validity inside the class search, which aims at 1.52 and 0.71. Before commit, the specification's ``flops``, ``write`` and ``fall`` benches run on the vector with ``signoff sim`` and must meet every row.
-     - Not yet: the loop's search and commit step (``plan:loop``, ``plan:loop:mismatch_write``).
+     - The acff_1 run of ``python3 -m hatch_sizer.loop search acff_1 --budget 200 --workers 6 --seed 1`` (``doc/loop/acff_1.rst``): its winner at 1.39 times tgff_1's D-to-Q passed the 30 mismatch samples at tt and ss inside the class search, and ``signoff sim signoff/hatch.toml flops write fall`` in a copy of the project met every acff_1 row before it went to ``sizes.toml``. ``tests/test_loop_search.py`` and ``tests/test_loop_verify.py``.
    * - 15
      - In acff_1 a ``wp_write`` of 0.64 um gave its contact a second cut whose Metal1 reached the ``sb`` wire at a fixed height, which shorts d2 to sb for every width from 0.64 to 1.07 um and which the start, least and greatest vectors never draw. The pin's Metal2 track has the same blind spot, and neither drc nor lvs sees it.
      - serious
@@ -337,4 +337,39 @@ These cases were found while the loop's evaluator, its benches and the ``rerun``
      - minor
      - ``make test`` runs ``signoff run`` first, and the test fixture takes its flops run when it simulated the netlists now extracted and is newer than the bench's sources.
      - ``make test`` in CI.
+
+Loop search and selection (issue 14)
+------------------------------------
+
+These cases were found while the search, the selector and the commit step were written and run on acff_1 and acssff_1 (``doc/loop.rst``, ``doc/loop/``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A candidate whose clock-to-Q at ss is longer than the timing bench's 0.5 ns presetting CLK pulse is never preset, and the loop's measurement stops with an error. The candidate is logged as an error, not as a failure, so every run that proposes it again simulates it again (two acff_1 vectors in 18 sites, four acssff_1 vectors).
+     - moderate
+     - None yet. Judging it as a failed preset changes the evaluator's sources, which moves every log aside, so it waits until no search runs.
+     - The acff_1 and acssff_1 logs; listed here.
+   * - 2
+     - A resumed search took another path than the run it resumed, because candidates taken from the log did not count against the class's share of the budget.
+     - moderate
+     - Every candidate of the search counts, simulated or taken from the log, and the summary says how many were taken from an earlier run.
+     - ``tests/test_loop_search.py``: a run stopped after six candidates and started again evaluates the same fourteen vectors as one that was never stopped.
+   * - 3
+     - ``differential_evolution`` stopped on its own tolerance once most of a class's population had the same cost, and left part of the budget unspent (27 of 30 candidates).
+     - minor
+     - The search sets ``tol`` and ``atol`` to 0, so a class ends at its share of the budget, at a candidate that meets the aims, or at 60 generations.
+     - ``tests/test_loop_search.py``: a budget of N evaluates exactly N candidates.
+   * - 4
+     - The first acff_1 search ran with the sources from before the commit step was added, so it found the winner and ended without committing it, while its summary named the commit that was current at its end.
+     - minor
+     - The summary names the sources at the run's start (``+changes`` when the tree differs). The resumed run took every candidate from the log and committed the winner.
+     - ``doc/loop/acff_1.rst`` (62 of 64 candidates taken from the earlier run).
 
