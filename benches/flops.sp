@@ -345,14 +345,11 @@ end
 
 * Leakage on the same circuit: the four static states (!D CLK, !D !CLK, D CLK, D !CLK), each held
 * 5 us and read over its last 2 us. Trapezoidal steps ring over such holds by more than the
-* leakage, so this run integrates with gear.
-let t1 = 5.1e-6 + ramp
-let t2 = 10.2e-6 + ramp
-let t3 = 15.2e-6 + ramp
-let t4 = 10.1e-6 + ramp
+* leakage, so this run integrates with gear. The edges end 20 ps after they start, written out in
+* full: $& prints six digits, which turned 10.2e-6 + 20 ps into 10.2e-6 and dropped the edge.
 foreach cell tgff_1 acff_1 acssff_1 sg13g2_dfrbpq_1 sg13g2_dfrbp_1
-  alter vck{$cell} pwl = [ 0 0 0.09e-9 0 0.11e-9 $&supply 5.1e-6 $&supply $&t1 0 10.2e-6 0 $&t2 $&supply 15.2e-6 $&supply $&t3 0 ]
-  alter vd{$cell} pwl = [ 0 0 10.1e-6 0 $&t4 $&supply ]
+  alter vck{$cell} pwl = [ 0 0 0.09e-9 0 0.11e-9 $&supply 5.1e-6 $&supply 5.10002e-6 0 10.2e-6 0 10.20002e-6 $&supply 15.2e-6 $&supply 15.20002e-6 0 ]
+  alter vd{$cell} pwl = [ 0 0 10.1e-6 0 10.10002e-6 $&supply ]
 end
 option method=gear
 tran 1u 20.2u 0 1u

@@ -328,10 +328,10 @@ These cases were found while the loop's evaluator, its benches and the ``rerun``
      - Such a line is an ``error``, logged and reported with exit 1, and a later run tries the vector again; only pass and fail lines count as judged.
      - ``tests/test_loop.py`` (the log's judged vectors, a missing tool, a failed ngspice run).
    * - 5
-     - acssff_1's leakage keeps falling for microseconds after each static state is set, so the flops bench (states in sequence, 5 us each) reads 1.16 nW at ss and the loop (one copy a state) 1.07 nW, 17% apart. No other flop differs by more than 2.3%.
-     - minor
-     - None yet; leakage is no bound of the specification. The node that settles slowly was not found.
-     - The loop's figures against the bench's (``doc/loop.rst``).
+     - acssff_1's leakage at ss read 1.16 nW in the flops bench and 1.07 nW in the loop, 17% apart. The bench's leakage run wrote its edge times through ``$&``, which prints six digits, so 10.2 us + 20 ps became 10.2 us and ngspice dropped the edge: CLK then rose over 5 us, and the "static" states were not. With acff_1's loop vector the run read 15 uW, because that flop doesn't capture on a 5 us rising edge.
+     - serious
+     - The leakage run writes its edge times out in full (issue 14). The bench now gives 0.282 nW for acff_1's loop vector and 0.284 nW for acssff_1 at tt, against 0.282 and 0.285 nW from the loop and the Liberty.
+     - ``tests/test_flops_bench.py`` (``test_leakage_against_liberty``, 5%), which failed on acff_1's loop vector before the repair.
    * - 6
      - The unit tests ran the whole flops bench at tt again (226 s of 427 s) although ``signoff run`` had just run the same bench on the same netlists.
      - minor

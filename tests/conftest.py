@@ -48,3 +48,21 @@ def flops_bench_tt(tmp_path_factory):
             pytest.fail(f"signoff sim left no {name} (exit {result.returncode}):\n"
                         f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
     return folder
+
+
+@pytest.fixture(scope="session")
+def acff_1_start(tmp_path_factory):
+    """acff_1 at its hand-sized start, drawn and extracted by signoff in a root of its own, so that tests
+    which change named devices of a known netlist don't follow sizes.toml."""
+    from hatch_sizer import build, space
+
+    base = tmp_path_factory.mktemp("acff_1_start")
+    work = worker.Worker("acff_1", 0, worker.Parts(base / "parts"), base)
+    try:
+        work.prepare()
+        build.build_cell(build.Cell("acff_1"), work.views, space.read_vector(ROOT / "cells" / "acff_1" / "start.toml"),
+                         "start.toml")
+        return work.extract()
+    except (worker.WorkerError, build.BuildError) as exc:
+        pytest.fail(f"acff_1's start could not be drawn and extracted: {exc}")
+

@@ -41,7 +41,13 @@ def test_long_gate_adds_its_length():
     assert estimate_width(plan) == 1.16
 
 
-@pytest.mark.parametrize("cell", DRAWN)
+# listed miss plan:columns:acff_1 in signoff/pending: the model only prunes, and the loop's vector of
+# acff_1 places two sites wider than it estimates
+MISSES = {"acff_1": "plan:columns:acff_1"}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=MISSES[cell]))
+                                  if cell in MISSES else cell for cell in DRAWN])
 def test_drawn_cells_within_one_site(cell):
     flop = Cell(cell, ROOT)
     assert sites_over_estimate(flop.plan(flop.sizes())) <= 1

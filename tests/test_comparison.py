@@ -29,7 +29,7 @@ def test_figures_are_read_per_corner(run_folder):
 
 
 def test_areas_from_the_lefs():
-    assert comparison.our_area("acff_1") == pytest.approx(9.12 * 3.36)
+    assert comparison.our_area("acff_1") == pytest.approx(8.64 * 3.36)
     assert comparison.kit_area("sg13g2_dfrbpq_1", Path(__import__("os").environ["PDK_ROOT"])) == \
         pytest.approx(12.96 * 3.78)
 
@@ -72,7 +72,7 @@ def test_table_and_plot_are_written(tmp_path, run_folder):
     assert text.startswith("Head\n\n") and text.endswith("\n\nTail\n")
     tt = text[text.index(".. list-table:: tt"):text.index(".. list-table:: ss")]
     assert "   * - Figure\n     - tgff_1\n     - acff_1\n" in tt
-    assert "   * - Area (um2)\n     - 37.09\n     - 30.64\n" in tt
+    assert "   * - Area (um2)\n     - 37.09\n     - 29.03\n" in tt
     assert "   * - Clock-to-Q rise (ps)\n     - 100.0\n     - 110.0\n" in tt
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 

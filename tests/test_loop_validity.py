@@ -21,12 +21,12 @@ def extracted(cell: str) -> Path:
     return path
 
 
-def changed_acff(tmp_path: Path, name: str, sizes: dict[str, str] | None = None, added: str = "",
+def changed_acff(source: Path, tmp_path: Path, name: str, sizes: dict[str, str] | None = None, added: str = "",
                  model: str = "") -> Path:
-    """A copy of the extracted acff_1 with some devices resized or an element added."""
+    """A copy of acff_1's extracted start with some devices resized or an element added."""
     sizes = sizes or {}
     lines = []
-    for line in extracted("acff_1").read_text().splitlines():
+    for line in source.read_text().splitlines():
         words = line.split()
         if words and words[0] in sizes:
             line = re.sub(r"\bw=\S+ l=\S+", sizes[words[0]], line)
@@ -252,31 +252,31 @@ def test_same_seed_same_samples(runs):
     assert first.copies != other.copies
 
 
-def test_failing_writes(tmp_path):
+def test_failing_writes(acff_1_start, tmp_path):
     # a master pass device of 0.15 by 1 um can't pull m up against the AC element
-    weak = changed_acff(tmp_path, "weak_m_pass", {"X11": "w=0.15u l=1u"})
+    weak = changed_acff(acff_1_start, tmp_path, "weak_m_pass", {"X11": "w=0.15u l=1u"})
     result = check("acff_1", "tt", weak, tmp_path / "runs")
     assert (result.passed, result.rule) == (False, "write1")
     assert result.write < WRITE_MIN
 
     # the same on the mb side is enough at tt, not at ss
-    weak = changed_acff(tmp_path, "weak_mb_pass", {"X7": "w=0.15u l=1u"})
+    weak = changed_acff(acff_1_start, tmp_path, "weak_mb_pass", {"X7": "w=0.15u l=1u"})
     result = check("acff_1", "ss", weak, tmp_path / "runs")
     assert (result.passed, result.rule) == (False, "write0")
 
 
 @pytest.mark.parametrize("rail, rule", [("VDD", "hold1"), ("VSS", "hold0")])
-def test_failing_holds(tmp_path, rail, rule):
+def test_failing_holds(acff_1_start, tmp_path, rail, rule):
     # sb is pulled to a rail once CLK has fallen, which flips Q from the held value
-    leaky = changed_acff(tmp_path, f"sb_to_{rail}", added=f"Sleak sb {rail} VSS CLK clk_low", model=CLK_LOW_SWITCH)
+    leaky = changed_acff(acff_1_start, tmp_path, f"sb_to_{rail}", added=f"Sleak sb {rail} VSS CLK clk_low", model=CLK_LOW_SWITCH)
     result = check("acff_1", "tt", leaky, tmp_path / "runs")
     assert (result.passed, result.rule) == (False, rule)
     assert result.write >= WRITE_MIN and result.move > MOVE_MAX
 
 
-def test_samples_catch_a_marginal_write(tmp_path):
+def test_samples_catch_a_marginal_write(acff_1_start, tmp_path):
     # a 0.15 by 0.5 um pass device on mb still writes 0 at ss, but not in every sample
-    marginal = changed_acff(tmp_path, "marginal_mb_pass", {"X7": "w=0.15u l=0.5u"})
+    marginal = changed_acff(acff_1_start, tmp_path, "marginal_mb_pass", {"X7": "w=0.15u l=0.5u"})
     assert check("acff_1", "ss", marginal, tmp_path / "runs").passed
     result = check("acff_1", "ss", marginal, tmp_path / "runs", samples=30, seed=1)
     assert (result.passed, result.rule) == (False, "write0")
