@@ -241,7 +241,7 @@ The architecture's review of the sizing loop's plan raised these four cases. Row
      - The class search stops at the first candidate at 1.58 while ``rerun`` allows 5%, so the flops bench can read 1.63 and fail the binding row after a successful loop. A candidate checked only nominally near the write boundary passes 30 samples by chance, or fails after its class search has stopped.
      - serious
      - The bounds and the 30-sample mismatch writes are validity inside the class search, which aims at 1.52 and 0.71. Before commit, the specification's ``flops``, ``write`` and ``fall`` benches run on the vector with ``signoff sim`` and must meet every row.
-     - The acff_1 run of ``python3 -m hatch_sizer.loop search acff_1 --budget 200 --workers 6 --seed 1`` (``doc/loop/acff_1.rst``): its winner at 1.39 times tgff_1's D-to-Q passed the 30 mismatch samples at tt and ss inside the class search, and ``signoff sim signoff/hatch.toml flops write fall`` in a copy of the project met every acff_1 row before it went to ``sizes.toml``. ``tests/test_loop_search.py`` and ``tests/test_loop_verify.py``.
+     - The acff_1 run of ``python3 -m hatch_sizer.loop search acff_1 --budget 200 --workers 6 --seed 1`` (``doc/loop/acff_1.rst``): its winner at 1.39 times tgff_1's D-to-Q passed the 30 mismatch samples at tt and ss inside the class search, and ``signoff sim signoff/hatch.toml flops write fall`` in a copy of the project met every acff_1 row before it went to ``sizes.toml``; the same for acssff_1's winner at 1.52 (``doc/loop/acssff_1.rst``). ``tests/test_loop_search.py`` and ``tests/test_loop_verify.py``.
    * - 15
      - In acff_1 a ``wp_write`` of 0.64 um gave its contact a second cut whose Metal1 reached the ``sb`` wire at a fixed height, which shorts d2 to sb for every width from 0.64 to 1.07 um and which the start, least and greatest vectors never draw. The pin's Metal2 track has the same blind spot, and neither drc nor lvs sees it.
      - serious

@@ -1,7 +1,7 @@
 Flip-flops
 ==========
 
-The library has three flops with the same ports (D, CLK, Q, VDD and VSS, no reset), and each takes D on the rising edge of CLK. tgff_1 is our transmission-gate reference. acff_1 and acssff_1 follow the Adaptive Coupling Flip-Flop and its slave-stacked variant from "A Non-Redundant Low-Power Flip Flop with Stacked Transistors in a 65 nm Thin BOX FDSOI Process", sections II.A to II.C, re-sized for ``sg13_lv_nmos`` and ``sg13_lv_pmos``. Each flop is a CDL template in ``cells/<cell>/`` with its size vector in ``sizes.toml``. ``start.toml`` keeps the hand-sized start. acff_1's ``sizes.toml`` holds the sizing loop's vector (``doc/loop/acff_1.rst``), and the other two flops still hold their starts.
+The library has three flops with the same ports (D, CLK, Q, VDD and VSS, no reset), and each takes D on the rising edge of CLK. tgff_1 is our transmission-gate reference. acff_1 and acssff_1 follow the Adaptive Coupling Flip-Flop and its slave-stacked variant from "A Non-Redundant Low-Power Flip Flop with Stacked Transistors in a 65 nm Thin BOX FDSOI Process", sections II.A to II.C, re-sized for ``sg13_lv_nmos`` and ``sg13_lv_pmos``. Each flop is a CDL template in ``cells/<cell>/`` with its size vector in ``sizes.toml``. ``start.toml`` keeps the hand-sized start. The ``sizes.toml`` of acff_1 and acssff_1 hold the sizing loop's vectors (``doc/loop/acff_1.rst``, ``doc/loop/acssff_1.rst``), and tgff_1, the reference, holds its start.
 
 Circuits
 --------
@@ -220,7 +220,7 @@ Every flop is drawn by its own ``cells/<cell>/layout.py`` on the HatchSite row (
      - 9.12
      - 30.64
      - 37.99
-     - 13.8
+     - 13.9
    * - sg13g2_dfrbpq_1 (kit)
      - 
      - 12.96
@@ -234,7 +234,7 @@ Every flop is drawn by its own ``cells/<cell>/layout.py`` on the HatchSite row (
      - 
      - 
 
-Both kit flops are on the 3.78 um row and have a reset, so they are context, not a like-for-like comparison. The specification's binding limit is 48.98 um2 for every flop, and all three meet it by either measure. The stretch rows (20.97 um2 for acff_1 and 24.19 um2 for acssff_1) are missed. acff_1's row is its loop vector in 18 sites, whose wiring is the sum of the capacitors in its extracted netlist from ``make libviews``; the other rows come from ``signoff run`` of the hand-sized starts.
+Both kit flops are on the 3.78 um row and have a reset, so they are context, not a like-for-like comparison. The specification's binding limit is 48.98 um2 for every flop, and all three meet it by either measure. The stretch rows (20.97 um2 for acff_1 and 24.19 um2 for acssff_1) are missed. The rows of acff_1 and acssff_1 are their loop vectors, whose wiring is the sum of the capacitors in their extracted netlists from ``make libviews``; tgff_1's comes from ``signoff run``.
 
 The AC flops put the input buffer at the left edge, then the two master halves with their clock gates facing each other across one diffusion break that holds the CLK pin. Both clock gates take the one gate contact there, so CLK has next to no wiring of its own (0.16 fF to ``d1`` against 1.21 fF in the earlier floorplan, from ``signoff extract`` of acff_1's start). The AC elements stand beside the master inverters, and the slave keepers and the Q inverter take the last diffusions. The NMOS and PMOS contacts of a net are joined on Metal2 where a gate contact stands beside them, and the long nets (m, mb, d1, d2, s, sb) use Metal1 lanes beside the gate contacts and Metal2 lanes over the rails. acssff_1 keeps the same floorplan, and each stack's series node is an uncontacted diffusion between its two gates. tgff_1 needs a diffusion break on both sides of each split gate (a transmission gate or a clocked inverter's clock gate), which is why it is four sites wider.
 
@@ -338,7 +338,7 @@ The flops bench, ``benches/flops.sp``, measures our three flops and the kit's ``
 
 The energy runs take steps of up to 100 ps to fit the bench into its 4 minutes. Against 5 ps steps they read 1 to 4% low on a single figure, and the ratios move by much less.
 
-The tables and the plot come from one run, the flops bench of the whole ``signoff run signoff/hatch.toml`` in a clean-clone ``.ci/run`` of commit 75b9625 on 2 cores (the layouts of issue 12, with the pin-capacitance windows of issue 13). acff_1 has since taken the loop's vector, so its columns describe the hand-sized start. Its sized figures are in ``doc/loop/acff_1.rst``, from the loop's own benches, and CI's ``rerun`` bench holds the flops bench within 5% of them. The areas are the cell boundaries of the LEFs (ours on the 3.36 um row, the kit's on its 3.78 um row).
+The tables and the plot come from one run, ``signoff sim signoff/hatch.toml flops -j 2`` on the worktree of commit 2225a17 with both AC flops at their loop vectors (issue 14), run beside other work on 8 cores. The areas are the cell boundaries of the LEFs (ours on the 3.36 um row, the kit's on its 3.78 um row).
 
 .. The table below is generated by python3 -m hatch_sizer.comparison from a run of the flops bench.
 
@@ -353,80 +353,80 @@ The tables and the plot come from one run, the flops bench of the whole ``signof
      - sg13g2_dfrbp_1
    * - Area (um2)
      - 37.09
-     - 30.64
+     - 29.03
      - 30.64
      - 48.99
      - 52.62
    * - Clock-to-Q rise (ps)
      - 281.7
-     - 238.2
-     - 207.5
+     - 211.7
+     - 197.6
      - 146.4
      - 171.8
    * - Clock-to-Q fall (ps)
      - 307.5
-     - 320.8
-     - 317.0
+     - 209.0
+     - 239.2
      - 156.7
      - 169.8
    * - Setup rise (ps)
      - 75.8
-     - 487.1
-     - 470.7
+     - 285.5
+     - 334.8
      - 168.4
      - 164.8
    * - Setup fall (ps)
      - 39.5
-     - 460.2
-     - 450.8
+     - 271.5
+     - 303.1
      - 147.3
      - 149.6
    * - Hold (ps)
      - 32.6
-     - 52.0
-     - 57.2
+     - 76.6
+     - 67.8
      - -27.1
      - -13.1
    * - D-to-Q (ps)
      - 357.5
-     - 781.0
-     - 767.8
+     - 497.2
+     - 542.3
      - 314.8
      - 336.7
    * - Energy 0% (fJ)
-     - 22.36
-     - 3.52
-     - 3.56
-     - 26.95
-     - 26.97
+     - 22.37
+     - 5.18
+     - 5.14
+     - 26.96
+     - 26.98
    * - Energy 10% (fJ)
-     - 24.71
-     - 8.18
-     - 8.01
-     - 30.35
-     - 30.69
+     - 24.73
+     - 10.08
+     - 9.72
+     - 30.34
+     - 30.68
    * - Energy 100% (fJ)
-     - 45.45
-     - 50.27
-     - 48.13
-     - 61.25
-     - 64.48
+     - 45.57
+     - 54.29
+     - 50.92
+     - 61.15
+     - 64.39
    * - CLK pin (fF)
      - 1.69
-     - 2.28
-     - 2.31
+     - 3.38
+     - 3.36
      - 3.25
      - 3.25
    * - D pin (fF)
      - 1.55
-     - 2.01
-     - 1.96
+     - 2.89
+     - 2.46
      - 2.04
      - 2.04
    * - Leakage (nW)
      - 0.17
-     - 0.35
      - 0.28
+     - 0.25
      - 0.44
      - 0.50
 
@@ -441,81 +441,81 @@ The tables and the plot come from one run, the flops bench of the whole ``signof
      - sg13g2_dfrbp_1
    * - Area (um2)
      - 37.09
-     - 30.64
+     - 29.03
      - 30.64
      - 48.99
      - 52.62
    * - Clock-to-Q rise (ps)
      - 465.4
-     - 402.6
-     - 352.5
+     - 351.5
+     - 326.6
      - 230.7
      - 271.1
    * - Clock-to-Q fall (ps)
      - 510.4
-     - 543.7
-     - 539.0
+     - 351.8
+     - 401.4
      - 250.1
      - 272.9
    * - Setup rise (ps)
      - 133.2
-     - 781.2
-     - 767.2
+     - 457.8
+     - 552.7
      - 285.5
      - 282.0
    * - Setup fall (ps)
      - 62.9
-     - 733.2
-     - 721.5
+     - 427.3
+     - 483.6
      - 243.4
      - 245.7
    * - Hold (ps)
      - 64.3
-     - 120.5
-     - 120.5
+     - 143.4
+     - 132.8
      - -32.4
      - -16.6
    * - D-to-Q (ps)
      - 598.6
-     - 1276.9
-     - 1260.5
+     - 809.4
+     - 885.0
      - 516.3
      - 553.1
    * - Energy 0% (fJ)
      - 18.40
-     - 2.91
-     - 2.93
+     - 4.16
+     - 4.14
      - 20.17
-     - 20.17
+     - 20.18
    * - Energy 10% (fJ)
      - 20.27
-     - 6.63
-     - 6.53
+     - 8.13
+     - 7.85
      - 23.21
      - 23.52
    * - Energy 100% (fJ)
      - 37.53
-     - 40.12
-     - 38.71
+     - 44.00
+     - 41.22
      - 50.91
      - 53.56
    * - CLK pin (fF)
      - 1.65
-     - 2.23
-     - 2.25
+     - 3.28
+     - 3.26
      - 3.18
      - 3.18
    * - D pin (fF)
      - 1.51
-     - 1.96
-     - 1.91
+     - 2.83
+     - 2.40
      - 1.98
      - 1.98
    * - Leakage (nW)
      - 0.93
-     - 1.41
-     - 1.28
-     - 2.31
+     - 1.64
+     - 1.37
+     - 2.32
      - 2.62
 
 .. End of the generated comparison.
@@ -526,9 +526,9 @@ The tables and the plot come from one run, the flops bench of the whole ``signof
 
    Energy per cycle against data activity, at tt (solid) and ss (dashed). Generated by ``python3 -m hatch_sizer.comparison`` from the run above.
 
-The AC flops do what they were chosen for. At 10% data activity acff_1 takes 8.2 fJ a cycle against 24.7 fJ for tgff_1 at tt (0.33 of it, also 0.33 at ss) and 30.4 fJ for sg13g2_dfrbpq_1, because CLK drives only pass devices and no clock inverter toggles inside the cell. Since the clock gates of the master halves share one gate contact at the CLK pin (issue 12), its CLK pin is 2.3 fF against 1.7 fF for tgff_1, where the bench read 4.0 fF (with its earlier pin windows, about 7% low) in the earlier floorplan with its CLK wiring. The saving holds up to about 80% data activity at tt and 86% at ss. Each data change costs acff_1 more than tgff_1 (0.47 fJ per percent of activity against 0.23 fJ at tt), and at 100% acff_1 takes 50.3 fJ against 45.4 fJ. The rows acff_1_energy_ratio and acssff_1_energy_ratio (at most 0.75) pass, and so does acff_1's stretch row (at most 0.45).
+The AC flops do what they were chosen for. At 10% data activity acff_1 takes 10.1 fJ a cycle against 24.7 fJ for tgff_1 at tt (0.41 of it, 0.40 at ss) and 30.3 fJ for sg13g2_dfrbpq_1, because CLK drives only pass devices and no clock inverter toggles inside the cell. acssff_1 takes 9.7 fJ (0.39). The loop's vectors traded some of the energy that the hand-sized starts saved (0.33 of tgff_1's) for speed: their wider input buffers and master devices give a CLK pin of 3.4 fF against 1.7 fF for tgff_1, and a D pin of 2.9 and 2.5 fF. The saving holds up to about 66% data activity at tt and 69% at ss for acff_1. Each data change costs acff_1 more than tgff_1 (0.49 fJ per percent of activity against 0.23 fJ at tt), and at 100% acff_1 takes 54.3 fJ against 45.6 fJ. The rows acff_1_energy_ratio and acssff_1_energy_ratio (at most 0.75) pass, and so does acff_1's stretch row (at most 0.45).
 
-The hand-sized starts are slow. Setup is 460 to 490 ps at tt against 76 ps for tgff_1, because the master is written through one PMOS pass device against 0.60 um AC elements, and D-to-Q is 781 ps against 357 ps (2.18 times, 2.13 at ss), over the 1.6 of the specification. The sizing loop found a vector of acff_1 in 18 sites, one fewer than the start, at 1.39 times tgff_1's D-to-Q at tt and 1.35 at ss (``signoff sim`` of the flops bench), with energy at 0.41 of tgff_1's. It widens the input buffer (0.55/0.92 um), the write device (0.99 um) and the transfer device, and shortens the AC elements and slave keepers to 0.13 um (``doc/loop/acff_1.rst``). acssff_1 still has its start, and its row stays pending until its search ends. tgff_1 is within 1.14 times the D-to-Q of sg13g2_dfrbpq_1 at tt and 1.16 at ss (``tgff_1_dq_kit_ratio``), which is what the reference is held to.
+The hand-sized starts were slow. Their setup was 460 to 490 ps at tt against 76 ps for tgff_1, because the master is written through one PMOS pass device against 0.60 um AC elements, and D-to-Q was 781 ps against 357 ps (2.18 times, 2.13 at ss), over the 1.6 of the specification. The sizing loop found a vector of acff_1 in 18 sites, one fewer than the start, at 1.39 times tgff_1's D-to-Q at tt and 1.35 at ss, with energy at 0.41 of tgff_1's. It widens the input buffer (0.55/0.92 um), the write device (0.99 um) and the transfer device, and shortens the AC elements and slave keepers to 0.13 um (``doc/loop/acff_1.rst``). For acssff_1 the loop found no smaller class, because its all-least vector already takes the start's 19 sites, and its vector there reaches 1.52 times at tt and 1.48 at ss with energy at 0.39 (``doc/loop/acssff_1.rst``). Setup is still most of their D-to-Q (270 to 335 ps at tt). tgff_1 is within 1.14 times the D-to-Q of sg13g2_dfrbpq_1 at tt and 1.16 at ss (``tgff_1_dq_kit_ratio``), which is what the reference is held to.
 
 The kit's flops are faster (315 ps D-to-Q at tt) and use the most energy at low activity (27 fJ a cycle with D still), since CLK drives an inverter inside the cell (``clkneg`` in the kit's netlist) that toggles every cycle. Their figures here come from the same bench as ours. The Liberty that our characteriser writes for them (``doc/characterisation.rst``) agrees with the kit's own within 3.4% at the median.
 

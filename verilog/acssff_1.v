@@ -18,10 +18,10 @@ module acssff_1 (D, CLK, Q);
     buf (Q, IQ);
 
     specify
-        // delays at CLK slew 0.25 ns, Q load 0.005 pF; setup and hold at D slew 0.1 ns, CLK slew 0.1 ns
-        (posedge CLK => (Q : D)) = (0.322498, 0.432438);
-        $setuphold (posedge CLK, posedge D, 0.491211, 0.0405273, notifier, , , delayed_CLK, delayed_D);
-        $setuphold (posedge CLK, negedge D, 0.474731, -0.064209, notifier, , , delayed_CLK, delayed_D);
+        // delays at CLK slew 0.1 ns, Q load 0.005 pF; setup and hold at D slew 0.1 ns, CLK slew 0.1 ns
+        (posedge CLK => (Q : D)) = (0.237259, 0.275842);
+        $setuphold (posedge CLK, posedge D, 0.365479, 0.0397949, notifier, , , delayed_CLK, delayed_D);
+        $setuphold (posedge CLK, negedge D, 0.325195, 0.0112305, notifier, , , delayed_CLK, delayed_D);
     endspecify
 endmodule
 `endcelldefine

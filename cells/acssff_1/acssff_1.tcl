@@ -8,58 +8,62 @@ load acssff_1 -silent
 box values -0.31 1.5 9.43 3.75
 paint nwell
 # ndiff
-box values 0.11 0.48 0.92 0.78
+box values 0.11 0.48 0.92 0.82
 paint ndiff
-box values 0.62 0.48 1.43 0.78
+box values 0.62 0.48 1.43 0.82
 paint ndiff
-box values 1.64 0.48 2.45 1.08
+box values 1.64 0.48 2.45 1.04
 paint ndiff
-box values 2.15 0.48 3.06 1.08
+box values 2.18 0.48 2.96 1.09
 paint ndiff
-box values 2.79 0.48 3.6 0.78
+box values 2.69 0.48 3.47 1.13
 paint ndiff
-box values 4.335 0.48 5.145 0.78
+box values 4.335 0.48 5.115 1.13
 paint ndiff
-box values 4.875 0.48 5.785 1.08
+box values 4.845 0.48 5.625 1.09
 paint ndiff
-box values 5.485 0.48 6.265 1.08
+box values 5.355 0.48 6.165 1.04
 paint ndiff
-box values 5.995 0.48 6.645 0.78
+box values 5.865 0.48 6.545 0.68
 paint ndiff
-box values 6.465 0.48 7.115 0.78
+box values 6.365 0.48 7.045 0.68
 paint ndiff
-box values 7.325 0.48 7.975 0.78
+box values 6.745 0.48 7.045 0.78
 paint ndiff
-box values 7.795 0.48 8.445 0.78
+box values 7.255 0.48 7.935 0.68
 paint ndiff
-box values 8.175 0.48 8.955 0.9
+box values 7.755 0.48 8.435 0.68
+paint ndiff
+box values 8.135 0.48 8.945 0.96
+paint ndiff
+box values 7.255 0.48 7.555 0.78
 paint ndiff
 # pdiff
-box values 0.11 2.43 0.92 2.88
+box values 0.11 2.02 0.92 2.88
 paint pdiff
-box values 0.62 2.43 1.43 2.88
+box values 0.62 2.02 1.43 2.88
 paint pdiff
-box values 1.64 2.28 2.45 2.88
+box values 1.64 2.1 2.42 2.88
 paint pdiff
-box values 2.15 2.28 3.06 2.88
+box values 2.15 2.46 2.96 2.88
 paint pdiff
-box values 2.79 2.38 3.6 2.88
+box values 2.69 2.17 3.47 2.88
 paint pdiff
-box values 4.335 2.38 5.145 2.88
+box values 4.335 2.17 5.115 2.88
 paint pdiff
-box values 4.875 2.28 5.785 2.88
+box values 4.845 2.46 5.655 2.88
 paint pdiff
-box values 5.485 2.28 6.265 2.88
+box values 5.385 2.1 6.165 2.88
 paint pdiff
-box values 5.995 2.58 6.645 2.88
+box values 5.865 2.26 6.545 2.88
 paint pdiff
-box values 6.465 2.58 7.115 2.88
+box values 6.365 2.26 7.045 2.88
 paint pdiff
-box values 7.325 2.58 7.975 2.88
+box values 7.255 2.26 7.935 2.88
 paint pdiff
-box values 7.795 2.58 8.445 2.88
+box values 7.755 2.26 8.405 2.88
 paint pdiff
-box values 8.175 2.24 8.955 2.88
+box values 8.135 2.35 8.945 2.88
 paint pdiff
 # poly
 box values 0.45 0.3 0.58 3.06
@@ -78,15 +82,15 @@ box values 1.64 1.35 1.94 1.65
 paint poly
 box values 1.79 1.35 2.11 1.65
 paint poly
-box values 2.49 0.3 2.75 3.06
+box values 2.49 0.3 2.62 3.06
 paint poly
-box values 2.47 1.35 2.77 1.65
+box values 2.405 1.35 2.705 1.65
 paint poly
-box values 3.13 0.3 3.26 3.06
+box values 3.0 0.3 3.13 3.06
 paint poly
 box values 3.93 1.35 4.23 1.65
 paint poly
-box values 3.13 1.35 4.08 1.65
+box values 3.0 1.35 4.08 1.65
 paint poly
 box values 4.675 0.3 4.805 3.06
 paint poly
@@ -94,87 +98,87 @@ box values 3.93 1.35 4.23 1.65
 paint poly
 box values 4.08 1.35 4.805 1.65
 paint poly
-box values 5.185 0.3 5.445 3.06
+box values 5.185 0.3 5.315 3.06
 paint poly
-box values 5.165 1.35 5.465 1.65
+box values 5.1 1.35 5.4 1.65
 paint poly
-box values 5.825 0.3 5.955 3.06
+box values 5.695 0.3 5.825 3.06
 paint poly
-box values 5.855 1.35 6.155 1.65
+box values 5.725 1.35 6.025 1.65
 paint poly
-box values 6.335 0.3 6.465 3.06
+box values 6.235 0.3 6.365 3.06
 paint poly
-box values 6.405 1.35 6.705 1.65
+box values 6.305 1.35 6.605 1.65
 paint poly
-box values 6.645 0.3 6.775 3.06
+box values 6.545 0.3 6.675 3.06
 paint poly
-box values 6.405 1.35 6.705 1.65
+box values 6.305 1.35 6.605 1.65
 paint poly
-box values 7.665 0.3 7.795 3.06
+box values 7.625 0.3 7.755 3.06
 paint poly
-box values 7.735 1.35 8.035 1.65
+box values 7.695 1.35 7.995 1.65
 paint poly
-box values 7.975 0.3 8.105 3.06
+box values 7.935 0.3 8.065 3.06
 paint poly
-box values 7.735 1.35 8.035 1.65
+box values 7.695 1.35 7.995 1.65
 paint poly
-box values 8.485 0.3 8.615 3.06
+box values 8.475 0.3 8.605 3.06
 paint poly
-box values 8.315 1.35 8.615 1.65
+box values 8.305 1.35 8.605 1.65
 paint poly
 # nfet
-box values 0.45 0.48 0.58 0.78
+box values 0.45 0.48 0.58 0.82
 paint nfet
-box values 0.96 0.48 1.09 0.78
+box values 0.96 0.48 1.09 0.82
 paint nfet
-box values 1.98 0.48 2.11 1.08
+box values 1.98 0.48 2.11 1.04
 paint nfet
-box values 2.49 0.48 2.75 1.08
+box values 2.49 0.48 2.62 1.09
 paint nfet
-box values 3.13 0.48 3.26 0.78
+box values 3.0 0.48 3.13 1.13
 paint nfet
-box values 4.675 0.48 4.805 0.78
+box values 4.675 0.48 4.805 1.13
 paint nfet
-box values 5.185 0.48 5.445 1.08
+box values 5.185 0.48 5.315 1.09
 paint nfet
-box values 5.825 0.48 5.955 1.08
+box values 5.695 0.48 5.825 1.04
 paint nfet
-box values 6.335 0.48 6.465 0.78
+box values 6.235 0.48 6.365 0.68
 paint nfet
-box values 6.645 0.48 6.775 0.78
+box values 6.545 0.48 6.675 0.68
 paint nfet
-box values 7.665 0.48 7.795 0.78
+box values 7.625 0.48 7.755 0.68
 paint nfet
-box values 7.975 0.48 8.105 0.78
+box values 7.935 0.48 8.065 0.68
 paint nfet
-box values 8.485 0.48 8.615 0.9
+box values 8.475 0.48 8.605 0.96
 paint nfet
 # pfet
-box values 0.45 2.43 0.58 2.88
+box values 0.45 2.02 0.58 2.88
 paint pfet
-box values 0.96 2.43 1.09 2.88
+box values 0.96 2.02 1.09 2.88
 paint pfet
-box values 1.98 2.28 2.11 2.88
+box values 1.98 2.1 2.11 2.88
 paint pfet
-box values 2.49 2.28 2.75 2.88
+box values 2.49 2.46 2.62 2.88
 paint pfet
-box values 3.13 2.38 3.26 2.88
+box values 3.0 2.17 3.13 2.88
 paint pfet
-box values 4.675 2.38 4.805 2.88
+box values 4.675 2.17 4.805 2.88
 paint pfet
-box values 5.185 2.28 5.445 2.88
+box values 5.185 2.46 5.315 2.88
 paint pfet
-box values 5.825 2.28 5.955 2.88
+box values 5.695 2.1 5.825 2.88
 paint pfet
-box values 6.335 2.58 6.465 2.88
+box values 6.235 2.26 6.365 2.88
 paint pfet
-box values 6.645 2.58 6.775 2.88
+box values 6.545 2.26 6.675 2.88
 paint pfet
-box values 7.665 2.58 7.795 2.88
+box values 7.625 2.26 7.755 2.88
 paint pfet
-box values 7.975 2.58 8.105 2.88
+box values 7.935 2.26 8.065 2.88
 paint pfet
-box values 8.485 2.24 8.615 2.88
+box values 8.475 2.35 8.605 2.88
 paint pfet
 # metal1
 box values 0.0 -0.15 9.12 0.15
@@ -195,31 +199,31 @@ box values 1.71 0.14 1.87 0.5
 paint metal1
 box values 2.22 0.5 2.38 0.76
 paint metal1
-box values 2.86 0.5 3.02 0.76
+box values 2.73 0.5 2.89 0.76
 paint metal1
-box values 3.37 0.5 3.53 0.76
+box values 3.24 0.5 3.4 0.76
 paint metal1
-box values 4.405 0.5 4.565 0.76
+box values 4.405 0.5 4.565 1.1
 paint metal1
 box values 4.915 0.5 5.075 0.76
 paint metal1
-box values 5.555 0.5 5.715 0.76
+box values 5.425 0.5 5.585 0.76
 paint metal1
-box values 6.065 0.5 6.225 0.76
+box values 5.935 0.5 6.095 0.76
 paint metal1
-box values 6.065 0.14 6.225 0.5
+box values 5.935 0.14 6.095 0.5
 paint metal1
-box values 6.885 0.5 7.045 0.76
+box values 6.815 0.5 6.975 0.76
 paint metal1
-box values 7.395 0.5 7.555 0.76
+box values 7.325 0.5 7.485 0.76
 paint metal1
-box values 8.215 0.5 8.375 0.76
+box values 8.205 0.5 8.365 0.76
 paint metal1
-box values 8.215 0.14 8.375 0.5
+box values 8.205 0.14 8.365 0.5
 paint metal1
-box values 8.725 0.5 8.885 0.76
+box values 8.715 0.5 8.875 0.76
 paint metal1
-box values 0.18 2.6 0.34 2.86
+box values 0.18 2.26 0.34 2.86
 paint metal1
 box values 0.69 2.6 0.85 2.86
 paint metal1
@@ -233,29 +237,29 @@ box values 1.71 2.86 1.87 3.22
 paint metal1
 box values 2.22 2.6 2.38 2.86
 paint metal1
-box values 2.86 2.6 3.02 2.86
+box values 2.73 2.6 2.89 2.86
 paint metal1
-box values 3.37 2.6 3.53 2.86
+box values 3.24 2.26 3.4 2.86
 paint metal1
 box values 4.405 2.6 4.565 2.86
 paint metal1
 box values 4.915 2.6 5.075 2.86
 paint metal1
-box values 5.555 2.6 5.715 2.86
+box values 5.425 2.6 5.585 2.86
 paint metal1
-box values 6.065 2.6 6.225 2.86
+box values 5.935 2.6 6.095 2.86
 paint metal1
-box values 6.065 2.86 6.225 3.22
+box values 5.935 2.86 6.095 3.22
 paint metal1
-box values 6.885 2.6 7.045 2.86
+box values 6.815 2.6 6.975 2.86
 paint metal1
-box values 7.395 2.6 7.555 2.86
+box values 7.325 2.6 7.485 2.86
 paint metal1
-box values 8.215 2.6 8.375 2.86
+box values 8.205 2.6 8.365 2.86
 paint metal1
-box values 8.215 2.86 8.375 3.22
+box values 8.205 2.86 8.365 3.22
 paint metal1
-box values 8.725 2.26 8.885 2.86
+box values 8.715 2.6 8.875 2.86
 paint metal1
 box values 0.55 1.37 0.71 1.63
 paint metal1
@@ -263,25 +267,25 @@ box values 1.2 1.37 1.36 1.63
 paint metal1
 box values 1.71 1.37 1.87 1.63
 paint metal1
-box values 2.54 1.37 2.7 1.63
+box values 2.475 1.37 2.635 1.63
 paint metal1
 box values 4.0 1.37 4.16 1.63
 paint metal1
 box values 4.0 1.37 4.16 1.63
 paint metal1
-box values 5.235 1.37 5.395 1.63
+box values 5.17 1.37 5.33 1.63
 paint metal1
-box values 5.925 1.37 6.085 1.63
+box values 5.795 1.37 5.955 1.63
 paint metal1
-box values 6.475 1.37 6.635 1.63
+box values 6.375 1.37 6.535 1.63
 paint metal1
-box values 6.475 1.37 6.635 1.63
+box values 6.375 1.37 6.535 1.63
 paint metal1
-box values 7.805 1.37 7.965 1.63
+box values 7.765 1.37 7.925 1.63
 paint metal1
-box values 7.805 1.37 7.965 1.63
+box values 7.765 1.37 7.925 1.63
 paint metal1
-box values 8.385 1.37 8.545 1.63
+box values 8.375 1.37 8.535 1.63
 paint metal1
 box values 1.2 0.33 1.36 0.71
 paint metal1
@@ -291,27 +295,27 @@ box values 2.22 0.33 2.38 0.71
 paint metal1
 box values 2.22 2.65 2.38 3.03
 paint metal1
-box values 2.86 0.33 3.02 0.71
+box values 2.73 0.33 2.89 0.71
 paint metal1
-box values 2.86 2.65 3.02 3.03
+box values 2.73 2.65 2.89 3.03
 paint metal1
 box values 4.915 0.33 5.075 0.71
 paint metal1
 box values 4.915 2.65 5.075 3.03
 paint metal1
-box values 5.555 0.33 5.715 0.71
+box values 5.425 0.33 5.585 0.71
 paint metal1
-box values 5.555 2.65 5.715 3.03
+box values 5.425 2.65 5.585 3.03
 paint metal1
-box values 6.885 0.33 7.045 0.71
+box values 6.815 0.33 6.975 0.71
 paint metal1
-box values 6.885 2.65 7.045 3.03
+box values 6.815 2.65 6.975 3.03
 paint metal1
-box values 7.395 0.33 7.555 0.71
+box values 7.325 0.33 7.485 0.71
 paint metal1
-box values 7.395 2.65 7.555 3.03
+box values 7.325 2.65 7.485 3.03
 paint metal1
-box values 8.725 0.55 8.885 2.81
+box values 8.715 0.55 8.875 2.81
 paint metal1
 box values 0.18 0.33 0.34 0.71
 paint metal1
@@ -319,49 +323,49 @@ box values 0.18 2.65 0.34 3.03
 paint metal1
 box values 0.18 2.2 0.34 2.81
 paint metal1
-box values 0.18 2.2 3.53 2.36
+box values 0.18 2.2 3.4 2.36
 paint metal1
-box values 3.37 2.2 3.53 2.81
+box values 3.24 2.2 3.4 2.81
 paint metal1
 box values 1.2 1.42 1.36 2.36
 paint metal1
-box values 3.37 1.835 3.53 2.36
+box values 3.24 1.835 3.4 2.36
 paint metal1
-box values 3.37 1.835 5.395 1.995
+box values 3.24 1.835 5.33 1.995
 paint metal1
-box values 5.235 1.42 5.395 1.995
+box values 5.17 1.42 5.33 1.995
 paint metal1
 box values 1.2 0.55 1.36 1.13
 paint metal1
-box values 1.2 0.97 3.475 1.13
+box values 1.2 0.97 3.345 1.13
 paint metal1
-box values 2.54 0.97 2.7 1.58
+box values 2.475 0.97 2.635 1.58
 paint metal1
 box values 4.405 2.65 4.565 3.03
 paint metal1
 box values 1.71 1.42 2.125 1.58
 paint metal1
-box values 5.81 1.42 6.17 1.58
+box values 5.68 1.42 6.04 1.58
 paint metal1
-box values 3.37 0.33 3.53 0.71
+box values 3.24 0.33 3.4 0.71
 paint metal1
-box values 4.455 2.2 8.545 2.36
+box values 4.455 2.2 8.535 2.36
 paint metal1
-box values 8.385 1.42 8.545 2.36
+box values 8.375 1.42 8.535 2.36
 paint metal1
-box values 6.475 1.42 6.635 2.36
+box values 6.375 1.42 6.535 2.36
 paint metal1
 box values 4.405 0.55 4.565 1.13
 paint metal1
-box values 4.405 0.97 7.965 1.13
+box values 4.405 0.97 7.925 1.13
 paint metal1
-box values 7.805 0.97 7.965 1.58
+box values 7.765 0.97 7.925 1.58
 paint metal1
 box values 3.935 1.115 4.225 1.645
 paint metal1
 box values 0.575 1.355 0.865 1.825
 paint metal1
-box values 8.7 0.735 8.985 0.945
+box values 8.69 0.735 8.985 0.945
 paint metal1
 box values 1.135 0.525 1.425 0.735
 paint metal1
@@ -371,45 +375,45 @@ box values 2.155 0.525 2.445 0.735
 paint metal1
 box values 2.155 2.625 2.445 2.835
 paint metal1
-box values 2.795 0.525 3.085 0.735
+box values 2.665 0.525 2.955 0.735
 paint metal1
-box values 2.795 2.625 3.085 2.835
+box values 2.665 2.625 2.955 2.835
 paint metal1
 box values 4.85 0.525 5.14 0.735
 paint metal1
 box values 4.85 2.625 5.14 2.835
 paint metal1
-box values 5.49 0.525 5.78 0.735
+box values 5.36 0.525 5.65 0.735
 paint metal1
-box values 5.49 2.625 5.78 2.835
+box values 5.36 2.625 5.65 2.835
 paint metal1
-box values 6.82 0.525 7.11 0.735
+box values 6.75 0.525 7.04 0.735
 paint metal1
-box values 6.82 2.625 7.11 2.835
+box values 6.75 2.625 7.04 2.835
 paint metal1
-box values 7.33 0.525 7.62 0.735
+box values 7.26 0.525 7.55 0.735
 paint metal1
-box values 7.33 2.625 7.62 2.835
+box values 7.26 2.625 7.55 2.835
 paint metal1
 box values 0.115 0.525 0.405 0.735
 paint metal1
 box values 0.115 2.625 0.405 2.835
 paint metal1
-box values 3.25 0.945 3.54 1.155
+box values 3.12 0.945 3.41 1.155
 paint metal1
 box values 4.34 2.625 4.63 2.835
 paint metal1
 box values 1.685 1.355 1.895 1.645
 paint metal1
-box values 5.985 1.355 6.195 1.645
+box values 5.855 1.355 6.065 1.645
 paint metal1
-box values 3.305 0.525 3.595 0.735
+box values 3.175 0.525 3.465 0.735
 paint metal1
 box values 4.39 2.175 4.68 2.385
 paint metal1
-box values 7.33 2.175 7.62 2.385
+box values 7.26 2.175 7.55 2.385
 paint metal1
-box values 6.82 0.945 7.11 1.155
+box values 6.75 0.945 7.04 1.155
 paint metal1
 box values 0.615 1.535 0.825 1.825
 paint metal1
@@ -424,21 +428,21 @@ box values 1.18 0.53 1.38 2.83
 paint metal2
 box values 2.2 0.53 2.4 2.83
 paint metal2
-box values 2.84 0.53 3.04 2.83
+box values 2.71 0.53 2.91 2.83
 paint metal2
 box values 4.895 0.53 5.095 2.83
 paint metal2
-box values 5.535 0.53 5.735 2.83
+box values 5.405 0.53 5.605 2.83
 paint metal2
-box values 6.865 0.53 7.065 2.83
+box values 6.795 0.53 6.995 2.83
 paint metal2
-box values 7.375 0.53 7.575 2.83
+box values 7.305 0.53 7.505 2.83
 paint metal2
 box values 0.16 0.53 0.36 2.83
 paint metal2
-box values 3.295 0.95 3.495 2.83
+box values 3.165 0.95 3.365 2.83
 paint metal2
-box values 3.295 2.63 4.585 2.83
+box values 3.165 2.63 4.585 2.83
 paint metal2
 box values 1.69 0.105 1.89 1.6
 paint metal2
@@ -446,13 +450,13 @@ box values 1.69 0.105 5.095 0.305
 paint metal2
 box values 4.895 0.105 5.095 0.73
 paint metal2
-box values 2.84 2.63 3.04 3.255
+box values 2.71 2.63 2.91 3.255
 paint metal2
-box values 2.84 3.055 6.19 3.255
+box values 2.71 3.055 6.06 3.255
 paint metal2
-box values 5.99 1.4 6.19 3.255
+box values 5.86 1.4 6.06 3.255
 paint metal2
-box values 3.35 0.53 4.635 0.73
+box values 3.22 0.53 4.635 0.73
 paint metal2
 box values 4.435 0.53 4.635 2.38
 paint metal2
@@ -466,45 +470,45 @@ box values 2.155 0.53 2.445 0.73
 paint metal2
 box values 2.155 2.63 2.445 2.83
 paint metal2
-box values 2.795 0.53 3.085 0.73
+box values 2.665 0.53 2.955 0.73
 paint metal2
-box values 2.795 2.63 3.085 2.83
+box values 2.665 2.63 2.955 2.83
 paint metal2
 box values 4.85 0.53 5.14 0.73
 paint metal2
 box values 4.85 2.63 5.14 2.83
 paint metal2
-box values 5.49 0.53 5.78 0.73
+box values 5.36 0.53 5.65 0.73
 paint metal2
-box values 5.49 2.63 5.78 2.83
+box values 5.36 2.63 5.65 2.83
 paint metal2
-box values 6.82 0.53 7.11 0.73
+box values 6.75 0.53 7.04 0.73
 paint metal2
-box values 6.82 2.63 7.11 2.83
+box values 6.75 2.63 7.04 2.83
 paint metal2
-box values 7.33 0.53 7.62 0.73
+box values 7.26 0.53 7.55 0.73
 paint metal2
-box values 7.33 2.63 7.62 2.83
+box values 7.26 2.63 7.55 2.83
 paint metal2
 box values 0.115 0.53 0.405 0.73
 paint metal2
 box values 0.115 2.63 0.405 2.83
 paint metal2
-box values 3.25 0.95 3.54 1.15
+box values 3.12 0.95 3.41 1.15
 paint metal2
 box values 4.34 2.63 4.63 2.83
 paint metal2
 box values 1.69 1.355 1.89 1.645
 paint metal2
-box values 5.99 1.355 6.19 1.645
+box values 5.86 1.355 6.06 1.645
 paint metal2
-box values 3.305 0.53 3.595 0.73
+box values 3.175 0.53 3.465 0.73
 paint metal2
 box values 4.39 2.18 4.68 2.38
 paint metal2
-box values 7.375 2.135 7.575 2.425
+box values 7.305 2.135 7.505 2.425
 paint metal2
-box values 6.865 0.905 7.065 1.195
+box values 6.795 0.905 6.995 1.195
 paint metal2
 box values 0.62 1.535 0.82 1.825
 paint metal2
@@ -519,27 +523,31 @@ box values 1.71 0.55 1.87 0.71
 paint ndc
 box values 2.22 0.55 2.38 0.71
 paint ndc
-box values 2.86 0.55 3.02 0.71
+box values 2.73 0.55 2.89 0.71
 paint ndc
-box values 3.37 0.55 3.53 0.71
+box values 3.24 0.55 3.4 0.71
 paint ndc
 box values 4.405 0.55 4.565 0.71
 paint ndc
+box values 4.405 0.89 4.565 1.05
+paint ndc
 box values 4.915 0.55 5.075 0.71
 paint ndc
-box values 5.555 0.55 5.715 0.71
+box values 5.425 0.55 5.585 0.71
 paint ndc
-box values 6.065 0.55 6.225 0.71
+box values 5.935 0.55 6.095 0.71
 paint ndc
-box values 6.885 0.55 7.045 0.71
+box values 6.815 0.55 6.975 0.71
 paint ndc
-box values 7.395 0.55 7.555 0.71
+box values 7.325 0.55 7.485 0.71
 paint ndc
-box values 8.215 0.55 8.375 0.71
+box values 8.205 0.55 8.365 0.71
 paint ndc
-box values 8.725 0.55 8.885 0.71
+box values 8.715 0.55 8.875 0.71
 paint ndc
 # pdc
+box values 0.18 2.31 0.34 2.47
+paint pdc
 box values 0.18 2.65 0.34 2.81
 paint pdc
 box values 0.69 2.65 0.85 2.81
@@ -550,27 +558,27 @@ box values 1.71 2.65 1.87 2.81
 paint pdc
 box values 2.22 2.65 2.38 2.81
 paint pdc
-box values 2.86 2.65 3.02 2.81
+box values 2.73 2.65 2.89 2.81
 paint pdc
-box values 3.37 2.65 3.53 2.81
+box values 3.24 2.31 3.4 2.47
+paint pdc
+box values 3.24 2.65 3.4 2.81
 paint pdc
 box values 4.405 2.65 4.565 2.81
 paint pdc
 box values 4.915 2.65 5.075 2.81
 paint pdc
-box values 5.555 2.65 5.715 2.81
+box values 5.425 2.65 5.585 2.81
 paint pdc
-box values 6.065 2.65 6.225 2.81
+box values 5.935 2.65 6.095 2.81
 paint pdc
-box values 6.885 2.65 7.045 2.81
+box values 6.815 2.65 6.975 2.81
 paint pdc
-box values 7.395 2.65 7.555 2.81
+box values 7.325 2.65 7.485 2.81
 paint pdc
-box values 8.215 2.65 8.375 2.81
+box values 8.205 2.65 8.365 2.81
 paint pdc
-box values 8.725 2.31 8.885 2.47
-paint pdc
-box values 8.725 2.65 8.885 2.81
+box values 8.715 2.65 8.875 2.81
 paint pdc
 # pc
 box values 0.55 1.42 0.71 1.58
@@ -579,25 +587,25 @@ box values 1.2 1.42 1.36 1.58
 paint pc
 box values 1.71 1.42 1.87 1.58
 paint pc
-box values 2.54 1.42 2.7 1.58
+box values 2.475 1.42 2.635 1.58
 paint pc
 box values 4.0 1.42 4.16 1.58
 paint pc
 box values 4.0 1.42 4.16 1.58
 paint pc
-box values 5.235 1.42 5.395 1.58
+box values 5.17 1.42 5.33 1.58
 paint pc
-box values 5.925 1.42 6.085 1.58
+box values 5.795 1.42 5.955 1.58
 paint pc
-box values 6.475 1.42 6.635 1.58
+box values 6.375 1.42 6.535 1.58
 paint pc
-box values 6.475 1.42 6.635 1.58
+box values 6.375 1.42 6.535 1.58
 paint pc
-box values 7.805 1.42 7.965 1.58
+box values 7.765 1.42 7.925 1.58
 paint pc
-box values 7.805 1.42 7.965 1.58
+box values 7.765 1.42 7.925 1.58
 paint pc
-box values 8.385 1.42 8.545 1.58
+box values 8.375 1.42 8.535 1.58
 paint pc
 # via1
 box values 1.18 0.53 1.38 0.73
@@ -608,45 +616,45 @@ box values 2.2 0.53 2.4 0.73
 paint via1
 box values 2.2 2.63 2.4 2.83
 paint via1
-box values 2.84 0.53 3.04 0.73
+box values 2.71 0.53 2.91 0.73
 paint via1
-box values 2.84 2.63 3.04 2.83
+box values 2.71 2.63 2.91 2.83
 paint via1
 box values 4.895 0.53 5.095 0.73
 paint via1
 box values 4.895 2.63 5.095 2.83
 paint via1
-box values 5.535 0.53 5.735 0.73
+box values 5.405 0.53 5.605 0.73
 paint via1
-box values 5.535 2.63 5.735 2.83
+box values 5.405 2.63 5.605 2.83
 paint via1
-box values 6.865 0.53 7.065 0.73
+box values 6.795 0.53 6.995 0.73
 paint via1
-box values 6.865 2.63 7.065 2.83
+box values 6.795 2.63 6.995 2.83
 paint via1
-box values 7.375 0.53 7.575 0.73
+box values 7.305 0.53 7.505 0.73
 paint via1
-box values 7.375 2.63 7.575 2.83
+box values 7.305 2.63 7.505 2.83
 paint via1
 box values 0.16 0.53 0.36 0.73
 paint via1
 box values 0.16 2.63 0.36 2.83
 paint via1
-box values 3.295 0.95 3.495 1.15
+box values 3.165 0.95 3.365 1.15
 paint via1
 box values 4.385 2.63 4.585 2.83
 paint via1
 box values 1.69 1.4 1.89 1.6
 paint via1
-box values 5.99 1.4 6.19 1.6
+box values 5.86 1.4 6.06 1.6
 paint via1
-box values 3.35 0.53 3.55 0.73
+box values 3.22 0.53 3.42 0.73
 paint via1
 box values 4.435 2.18 4.635 2.38
 paint via1
-box values 7.375 2.18 7.575 2.38
+box values 7.305 2.18 7.505 2.38
 paint via1
-box values 6.865 0.95 7.065 1.15
+box values 6.795 0.95 6.995 1.15
 paint via1
 box values 0.62 1.58 0.82 1.78
 paint via1

@@ -2,7 +2,7 @@
 
 hatch-sizer sizes and lays out single-phase, low-clock-power flip-flops for IHP SG13G2 on our own 3.36 um row (`HatchSite`, 0.48 by 3.36 um, against the kit's 3.78 um). Each cell is a CDL template and a Python layout plan. The generator turns the plan and the cell's size vector into a Magic Tcl script, Magic draws the cell with the kit's technology, a KLayout step adds the pSD band, and the LEF is read back from the GDS. The cells are judged by `signoff`.
 
-The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original. After extraction the three flops write and hold at tt and ss. The write rows of acff_1 and acssff_1 run 30 mismatch samples at each corner, while tgff_1's write row and the three fall rows (`*_fall_hold`) run nominally. The Liberty of these cells at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. The flops bench (`benches/flops.sp`) measures them beside the kit's `sg13g2_dfrbpq_1` and `sg13g2_dfrbp_1`: acff_1 and acssff_1 take less than half of tgff_1's energy per cycle at 10% data activity, as the specification asks. The sizing loop (`doc/loop.rst`) found acff_1's vector in 18 sites, one fewer than its hand-sized start, at 1.39 times tgff_1's D-to-Q against the 1.6 allowed (`doc/loop/acff_1.rst`); acssff_1 still has its start at about 2.15 times, until its search ends. A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check; its flow takes about 70 s on 2 cores (`doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
+The library's flops are the Adaptive Coupling flip-flop (`acff_1`), its stacked variants (`acssff_1`, `acasff_1`) and a transmission-gate reference (`tgff_1`), with the support cells a block needs. Today `tap_1`, `inv_1`, `tgff_1`, `acff_1` and `acssff_1` are drawn and pass drc, abutment, lvs, pex, lef and original. After extraction the three flops write and hold at tt and ss. The write rows of acff_1 and acssff_1 run 30 mismatch samples at each corner, while tgff_1's write row and the three fall rows (`*_fall_hold`) run nominally. The Liberty of these cells at tt and ss comes from our own characteriser and passes the logic, liberty and arcs checks. The flops bench (`benches/flops.sp`) measures them beside the kit's `sg13g2_dfrbpq_1` and `sg13g2_dfrbp_1`: acff_1 and acssff_1 take less than half of tgff_1's energy per cycle at 10% data activity, as the specification asks. The sizing loop (`doc/loop.rst`) found acff_1's vector in 18 sites, one fewer than its hand-sized start, at 1.39 times tgff_1's D-to-Q against the 1.6 allowed (`doc/loop/acff_1.rst`), and acssff_1's in its start's 19 sites at 1.52 times (`doc/loop/acssff_1.rst`). A test block of these cells (`block/`) is placed and routed by OpenROAD-flow-scripts on our row and passes the routed check; its flow takes about 70 s on 2 cores (`doc/block.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
