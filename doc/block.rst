@@ -28,7 +28,7 @@ The block holds a twelve-stage shift register and a six-bit Johnson counter on o
      - output
      - state of the Johnson counter
 
-The shift register runs tgff_1, tgff_1, acff_1, acff_1, acssff_1, acssff_1, tgff_1, acssff_1, acff_1, tgff_1, acff_1 and acssff_1, from ``shift_00`` to ``shift_11``. That is four of each flop, and every kind drives every kind, itself included, at least once, so a hold problem between any two flops would show up here.
+The shift register runs tgff_1, tgff_1, acff_1, acff_1, acssff_1, acssff_1, tgff_1, acssff_1, acff_1, tgff_1, acff_1 and acssff_1, from ``shift_00`` to ``shift_11``. That is four of each flop, and every kind drives every kind, itself included, at least once. The block is simulated only on the Verilog models, which check no timing.
 
 The counter is ``count_0`` to ``count_5`` (tgff_1, acff_1, acssff_1 and the same again), with inv_1 from ``count[5]`` back into ``count_0``. The library has no NAND or NOR, so the counter has no self-correction and no reset. It starts wherever it powers up and steps through twelve states from any state of the sequence. From zero, for example, it counts 000000, 000001, 000011, 000111, 001111, 011111, 111111, 111110, 111100, 111000, 110000, 100000 and back to 000000 (``count[5]`` first).
 
@@ -174,3 +174,5 @@ Known problems
 --------------
 
 Until the library has a buffer, a clock buffer and a fill cell, the block has no clock tree, no buffers at its ports and tap_1 as its fill, and gaps of one site stay empty. The timing of the block is not judged anywhere yet.
+
+The flops of the block take clk with the 0.1 ns transition of ``block/constraint.sdc``. Five of its flop pairs feed acff_1 directly (``shift_01`` to ``shift_02``, ``shift_07`` to ``shift_08``, ``shift_09`` to ``shift_10``, ``count_0`` to ``count_1`` and ``count_3`` to ``count_4``) and fail with slower clk edges (``doc/characterisation.rst``, after the results).

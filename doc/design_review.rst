@@ -373,3 +373,20 @@ These cases were found while the search, the selector and the commit step were w
      - The summary names the sources at the run's start (``+changes`` when the tree differs). The resumed run took every candidate from the log and committed the winner.
      - ``doc/loop/acff_1.rst`` (62 of 64 candidates taken from the earlier run).
 
+Clock slew and leakage states in the documents (issue 21)
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - acff_1's hold grows with CLK slew, so a flop driving it directly fails with slow clk edges, which the block's Verilog simulation can't show. Leakage is measured only in the states with Q equal to D.
+     - moderate
+     - ``doc/block.rst`` and ``doc/characterisation.rst`` state the fast-edge need and the measured states; ``doc/flops.rst`` and ``doc/loop.rst`` name the states.
+     - None: no bench of the project uses slow CLK edges or the states with Q opposite to D.

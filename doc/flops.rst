@@ -334,7 +334,7 @@ All 444 vectors pass drc and lvs, and on every one the site count from Python eq
 Beside the kit's flops
 ----------------------
 
-The flops bench, ``benches/flops.sp``, measures our three flops and the kit's ``sg13g2_dfrbpq_1`` and ``sg13g2_dfrbp_1`` in the same runs, on the netlists that ``signoff`` extracts (wiring capacitance only) at tt and ss. The kit's flops have RESET_B tied high. Every input edge is a 20 ps ramp and Q carries 5 fF. Clock-to-Q runs from CLK at 50% to Q at 50%. Setup is the latest D change before the rising CLK at which Q still takes the new value with at most 10% more clock-to-Q than with D settled 2 ns ahead, and hold is the earliest D change after it at which Q keeps its value with at most 10% more clock-to-Q and no glitch past 10% of the swing. Both are searched with six copies of the flop in one transient, each with its own D arrival, pass after pass, to 1.2 ps for setup and 0.5 ps for hold. D-to-Q is setup plus clock-to-Q for the worse D edge. Energy per cycle is taken over 100 cycles of 2 ns with CLK and D driven by inv_1 on its own supply, less the same drivers with nothing attached, at 0%, 10% (ten Q toggles on fixed edges) and 100% data activity. Pin capacitance is the charge into CLK or D over the swing, and leakage is the VDD power averaged over the four static (D, CLK) states. ``benches/flops_post.py`` turns what the deck writes into setup, hold, D-to-Q and the ratios against tgff_1 that the specification judges.
+The flops bench, ``benches/flops.sp``, measures our three flops and the kit's ``sg13g2_dfrbpq_1`` and ``sg13g2_dfrbp_1`` in the same runs, on the netlists that ``signoff`` extracts (wiring capacitance only) at tt and ss. The kit's flops have RESET_B tied high. Every input edge is a 20 ps ramp and Q carries 5 fF. Clock-to-Q runs from CLK at 50% to Q at 50%. Setup is the latest D change before the rising CLK at which Q still takes the new value with at most 10% more clock-to-Q than with D settled 2 ns ahead, and hold is the earliest D change after it at which Q keeps its value with at most 10% more clock-to-Q and no glitch past 10% of the swing. Both are searched with six copies of the flop in one transient, each with its own D arrival, pass after pass, to 1.2 ps for setup and 0.5 ps for hold. D-to-Q is setup plus clock-to-Q for the worse D edge. Energy per cycle is taken over 100 cycles of 2 ns with CLK and D driven by inv_1 on its own supply, less the same drivers with nothing attached, at 0%, 10% (ten Q toggles on fixed edges) and 100% data activity. Pin capacitance is the charge into CLK or D over the swing, and leakage is the VDD power averaged over the four static (D, CLK) states, each with Q equal to D. ``benches/flops_post.py`` turns what the deck writes into setup, hold, D-to-Q and the ratios against tgff_1 that the specification judges.
 
 The energy runs take steps of up to 100 ps to fit the bench into its 4 minutes. Against 5 ps steps they read 1 to 4% low on a single figure, and the ratios move by much less.
 

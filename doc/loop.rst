@@ -89,7 +89,7 @@ The loop's decks (``hatch_sizer/loop/spice/``) and their analysis are written ap
    * - pin capacitance (``clk_pin_ff``, ``d_pin_ff``)
      - charge into the pin over the swing, averaged over rising and falling edges
    * - leakage (``leak_nw``)
-     - VDD power averaged over the four static (D, CLK) states
+     - VDD power averaged over the four static (D, CLK) states, each with Q equal to D
 
 Setup and hold are searched with many copies of the flop in one transient. The first pass holds two settled references and four copies per search (setup at -200, 300, 800 and 1400 ps, hold at -500, -100, 300 and 700 ps), and each further pass puts four copies inside every bracket that is still wider than 2 ps. Charge is counted inside the circuit (a current-controlled source into a 1 F capacitor) rather than integrated from sampled currents, because the sampled integral of acff_1's energy moved by 4% between step limits of 5 and 100 ps and the counters by 0.4%. One corner takes seven ngspice processes: five timing passes, one energy run and one run for the pins and leakage.
 
