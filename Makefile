@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/hatch.toml
 CELLS ?=
 
-.PHONY: all setup cells loop plans plansdoc extract char libs libviews kitlibs kitviews kit block views picture unit signoff checked kitchecked test clean
+.PHONY: all setup cells loop plans plansdoc extract char libs libviews kitlibs kitviews kit kitchar block views picture unit signoff checked kitchecked test clean
 
 all: cells signoff
 
@@ -90,14 +90,27 @@ unit: libs
 signoff: libs block loop
 	signoff run $(CONFIG)
 
-# CI, with make -j: once the whole sign-off run is done, the unit tests (one process, and their flops
-# fixture takes that run's flops bench) run beside the kit's characterisation. The kit's runs must not
-# start earlier, because the faults check copies the project while it runs.
+# CI, with make -j: the unit tests run once the whole sign-off run is done (their flops fixture takes
+# that run's flops bench). The kit's characterisation starts as soon as the kit cells are extracted,
+# beside the rest, and writes outside the project (KIT_RUNS), because the faults check of signoff run
+# copies the project and its build while it runs. After that run its JSON comes into build/char/kit/
+# and the Liberty is written from there, so that its header names the same sources as make kitlibs.
+KIT_RUNS ?= $(or $(TMPDIR),/tmp)/hatch-kit-$(shell printf '%s' '$(CURDIR)' | cksum | cut -d' ' -f1)
+KIT_LIST := $(shell echo $(KIT_CELLS) | tr ' ' ,)
+
 checked: signoff
 	$(PYTHON) -m pytest -q tests
 
-kitchecked: signoff
-	$(PYTHON) -m hatch_sizer.characterise --kit --jobs $(shell nproc)
+kitchar: extract
+	rm -rf $(KIT_RUNS)
+	$(PYTHON) -m hatch_sizer.characterise --kit --jobs $(shell nproc) --out $(KIT_RUNS)/char --libs $(KIT_RUNS)/lib
+
+kitchecked: signoff kitchar
+	rm -rf build/char/kit
+	mkdir -p build/char
+	cp -r $(KIT_RUNS)/char build/char/kit
+	$(PYTHON) -m hatch_sizer.characterise.liberty --corner tt --char build/char/kit --cells $(KIT_LIST) --prefix kit
+	$(PYTHON) -m hatch_sizer.characterise.liberty --corner ss --char build/char/kit --cells $(KIT_LIST) --prefix kit
 	signoff run signoff/kit.toml
 
 # grep exits 1 when no row is left, which is not an error, and 2 when the list is missing

@@ -373,8 +373,8 @@ These cases were found while the search, the selector and the commit step were w
      - The summary names the sources at the run's start (``+changes`` when the tree differs). The resumed run took every candidate from the log and committed the winner.
      - ``doc/loop/acff_1.rst`` (62 of 64 candidates taken from the earlier run).
 
-Clock slew and leakage states in the documents (issue 21)
----------------------------------------------------------
+Documents and the CI schedule (issue 21)
+----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +390,8 @@ Clock slew and leakage states in the documents (issue 21)
      - moderate
      - ``doc/block.rst`` and ``doc/characterisation.rst`` state the fast-edge need and the measured states; ``doc/flops.rst`` and ``doc/loop.rst`` name the states.
      - None: no bench of the project uses slow CLK edges or the states with Q opposite to D.
+   * - 2
+     - The clean-clone ``.ci/run`` of commit 2fa34d2 on 2 cores (``taskset -c 0,1``, nothing else running) took 3709 s, over the 60 minutes allowed. The kit's characterisation (1297 s beside the unit tests) waited for the whole ``signoff run`` (22 minutes there; a separate run of it on two other cores took 19 minutes at 164% of two cores).
+     - moderate
+     - ``make kitchar`` starts the kit's characterisation once the kit cells are extracted, in ``KIT_RUNS`` outside the project, so the faults check's copy never sees its files; ``make kitchecked`` brings its JSON into ``build/char/kit`` after ``signoff run`` and writes the Liberty there.
+     - ``.ci/run`` on a clean clone on 2 cores (``taskset -c 0,1``), which runs ``make kitchar`` and ``make kitchecked``; ``tests/test_measure_kit.py`` for ``--libs``.

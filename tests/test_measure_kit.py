@@ -172,3 +172,20 @@ def test_kit_run_takes_no_cell_names(capsys):
 def test_kit_cell_without_a_netlist_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no extracted netlist"):
         measure.make_job("sg13g2_dfrbp_1", "tt", tmp_path)
+
+
+def test_kit_libraries_go_to_the_folder_given(tmp_path, monkeypatch):
+    monkeypatch.setattr(measure, "KIT_CELLS", ["sg13g2_dfrbp_1"])
+    out = tmp_path / "char"
+    (out / "tt").mkdir(parents=True)
+    source = CASES.parent / "liberty" / "tt" / "sg13g2_dfrbp_1.json"
+    (out / "tt" / "sg13g2_dfrbp_1.json").write_text(source.read_text())
+    libs = tmp_path / "outside" / "lib"
+    assert measure.kit_libraries(["tt"], out, libs) == [libs / "kit_tt.lib"]
+    assert "cell (sg13g2_dfrbp_1)" in (libs / "kit_tt.lib").read_text()
+
+
+def test_libs_folder_needs_kit(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        measure.main(["--jobs", "1", "--libs", str(tmp_path), "inv_1"])
+    assert "needs --kit" in capsys.readouterr().err

@@ -1133,7 +1133,7 @@ def characterise(cells: list[str], corners: list[str], jobs: int, out: Path = OU
 
 
 def kit_libraries(corners: list[str], out: Path, libs: Path = KIT_LIBS) -> list[Path]:
-    """build/lib/kit_CORNER.lib of every corner from the kit cells' JSON."""
+    """kit_CORNER.lib of every corner in libs (build/lib by default) from the kit cells' JSON."""
     written = []
     for corner in corners:
         text = liberty.write_library(corner, [out / corner / f"{cell}.json" for cell in KIT_CELLS], "kit")
@@ -1153,17 +1153,21 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=workers, help=f"workers, at most {workers}")
     parser.add_argument("--corners", default="tt,ss")
     parser.add_argument("--out", type=Path)
+    parser.add_argument("--libs", type=Path, default=KIT_LIBS,
+                        help="folder of kit_*.lib with --kit (default build/lib)")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= workers:
         parser.error(f"--jobs must lie between 1 and {workers}")
     if args.kit and args.cells:
         parser.error("--kit characterises every kit cell and takes no cell names")
+    if args.libs != KIT_LIBS and not args.kit:
+        parser.error("--libs is for the kit's libraries and needs --kit")
     cells = list(KIT_CELLS) if args.kit else args.cells or list(CELLS)
     out = args.out or (KIT_OUT if args.kit else OUT)
     corners = args.corners.split(",")
     try:
         work = characterise(cells, corners, args.jobs, out)
-        libraries = kit_libraries(corners, out) if args.kit else []
+        libraries = kit_libraries(corners, out, args.libs) if args.kit else []
     except (CharacteriseError, sim.SimError, WaveformError, netlist.NetlistError, liberty.LibertyError) as exc:
         print(f"characterise: {exc}", file=sys.stderr)
         return 1

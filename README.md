@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python package in `.venv`, builds every drawn cell from its committed sizes under `build/`, extracts and characterises them at tt and ss, writes the Liberty and Verilog views, places and routes the test block, and runs `signoff run signoff/hatch.toml` |
-| `make test` | the same install, build and characterisation, the loop's evaluation of the committed vectors (`make loop`), the whole sign-off run, then the unit tests, the kit's reference cells through our characteriser and `signoff run signoff/kit.toml`, and prints the open items of `signoff/pending` (or none); `.ci/run` calls it |
+| `make test` | the same install, build and characterisation, the loop's evaluation of the committed vectors (`make loop`), the whole sign-off run, then the unit tests and `signoff run signoff/kit.toml` on the kit's reference cells, which our characteriser takes beside the rest in a folder outside the project (`KIT_RUNS`, under `$TMPDIR` or `/tmp`), and prints the open items of `signoff/pending` (or none); `.ci/run` calls it |
 
 The tools must be on PATH: `python3.11`, `magic`, `klayout`, `ngspice`, `netgen`, `openroad`, `yosys`, `sta`, `iverilog`, `vvp`, `patch`, `make` and `signoff`, with `PDK_ROOT` holding `ihp-sg13g2` and `FLOW_HOME` holding OpenROAD-flow-scripts. The Python packages (numpy, jinja2, liberty-parser, klayout, matplotlib and pytest) come from PyPI through `pyproject.toml`.
 
