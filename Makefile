@@ -95,6 +95,7 @@ signoff: libs block loop
 # beside the rest, and writes outside the project (KIT_RUNS), because the faults check of signoff run
 # copies the project and its build while it runs. After that run its JSON comes into build/char/kit/
 # and the Liberty is written from there, so that its header names the same sources as make kitlibs.
+# The characteriser empties its worker folders and writes every JSON afresh, so KIT_RUNS is never removed.
 KIT_RUNS ?= $(or $(TMPDIR),/tmp)/hatch-kit-$(shell printf '%s' '$(CURDIR)' | cksum | cut -d' ' -f1)
 KIT_LIST := $(shell echo $(KIT_CELLS) | tr ' ' ,)
 
@@ -102,7 +103,6 @@ checked: signoff
 	$(PYTHON) -m pytest -q tests
 
 kitchar: extract
-	rm -rf $(KIT_RUNS)
 	$(PYTHON) -m hatch_sizer.characterise --kit --jobs $(shell nproc) --out $(KIT_RUNS)/char --libs $(KIT_RUNS)/lib
 
 kitchecked: signoff kitchar
